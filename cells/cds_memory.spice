@@ -1,0 +1,131 @@
+* switched-current CDS memory
+
+.subckt cds_memory vdd vss en shs shr rd ib_ped cds iout
+
+* CLOCK INVERTERS
+* minimum size, one pair per clock beside the switches it drives
+xenbn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenbp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xentn en_t en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xentp en_t en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+xshsbn shs_b shs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshsbp shs_b shs vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xshstn shs_t shs_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshstp shs_t shs_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+xshrbn shr_b shr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshrbp shr_b shr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xshrtn shr_t shr_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshrtp shr_t shr_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+xrdbn rd_b rd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdbp rd_b rd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdtn rd_t rd_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdtp rd_t rd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* late copies of shs and shr
+* The pedestal, the output cascode and the park switch must let go only after the gate
+* switches have opened. L 1 inverters put about 1 ns between them at every corner.
+xshslbn shs_lb shs_t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshslbp shs_lb shs_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshsln shs_l shs_lb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshslp shs_l shs_lb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xshrlbn shr_lb shr_t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshrlbp shr_lb shr_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshrln shr_l shr_lb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshrlp shr_l shr_lb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* park clock, NOR of en_b, shs_l and shr_l
+xparkp0 park_p0 en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xparkp1 park_p1 shs_l park_p0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xparkp2 park_t shr_l park_p1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xparkn0 park_t en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xparkn1 park_t shs_l vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xparkn2 park_t shr_l vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xparkbn park_b park_t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xparkbp park_b park_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* BIASES
+* Every switch's pfet half is lvt, because cds and the bias lines sit near 0.8 to 1.2 V at
+* ss_cold where a regular pfet is off. L 1 keeps its off-state leak near 0.2 nA at ff_hot
+* (35 nA at L 0.35, which walked the held gates by several mV).
+
+* pin switch, so the pin floats up to its source's rail when en is low
+xpinn ib_ped en_t vcn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpinp ib_ped en_b vcn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvcnoff vcn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output cascode gate
+* W/L 1/29 at 1 uA gives vcn 1.06 to 1.12 V over the corners, where the threshold and
+* mobility drifts cancel; that leaves the output storage device saturated at 11 uA and its
+* cascode saturated at 1 uA
+xbiasn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* signal cascode gate and pedestal reference
+* L 20 sinks 0.6 uA. The lvt diode runs at gm/ID 3.5, so vcp sits a threshold and about
+* 0.6 V below vdd (0.68 V tt, 0.47 V ss_cold, 0.89 V ff_hot) and follows the storage device.
+xbiassink vcp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbiasp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvcpoff vcp en_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* SIGNAL MEMORY
+* gm/ID 5.5 at 18 uA (tt) for low kT/C noise; cds stays at 0.75 V at 16 uA (ss_cold)
+xsigstore sigdrain siggate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* gm/ID 14 at 18 uA, so its Vsg moves little over the 1.5 to 18 uA range
+xsigcasc cds vcp sigdrain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* gate switch
+xsigswn cds shs_t siggate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsigswp cds shs_b siggate vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* storage, 3.9 pF beside 0.5 pF of gate
+xsigcap0 siggate vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xsigcap1 siggate vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xsigcap2 siggate vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xsigcap3 siggate vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* PEDESTAL
+* 1.1 to 1.25 uA from the vcp reference, switched onto cds in shr only
+* L 16 halves its change with cds between dark and full scale (15 nA at ss_cold with L 8)
+xped peddrain vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=16 ad=0.4872 as=0.4872 pd=4.42 ps=4.42
+xpedswn peddrain shr_l cds vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpedswp peddrain shr_lb cds vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* OUTPUT MEMORY
+* gm/ID 5.5 at 11 uA (tt)
+xoutstore outdrain outgate vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* cascodes to cds (shr) and to iout (rd)
+* Equal devices on one vcn, so the storage drain sits at the same 0.44 V in sample and read.
+* gm/ID 16 at 11 uA.
+xoutcascs cds casgate_s outdrain vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xoutcascr iout casgate_r outdrain vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* cascode gate switches
+xcassn vcn shr_l casgate_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcassp vcn shr_lb casgate_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcassoff casgate_s shr_lb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcasrn vcn rd_t casgate_r vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcasrp vcn rd_b casgate_r vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcasroff casgate_r rd_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* gate switch
+xoutswn cds shr_t outgate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutswp cds shr_b outgate vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* storage, 2.9 pF
+xoutcap0 outgate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xoutcap1 outgate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xoutcap2 outgate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* CDS PARK
+* Outside shs and shr nothing balances the signal memory, and cds would run up to vdd, push
+* the signal cascode into triode and put a volt across the held gates' switches. A copy of
+* the output storage device takes the excess instead and holds cds near the output gate.
+xparkswn cds park_t parknode vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xparkswp cds park_b parknode vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xparkdiode parknode parknode vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+.ends cds_memory

@@ -1,0 +1,233 @@
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy
+
+from . import cds_noise, figures
+
+# An estimate from .noise runs at DC operating points: each generator's output PSD at the signal
+# and reset samples is weighted for CDS, the memories' sampled kT/C is added, and the read phase
+# is added in RSS.
+
+INTERVAL = 2.4e-6  # shs falls at 3.5 us, shr at 5.9 us
+LOW = 1.0
+HIGH = 10e6
+LIGHTS = ("dark", "full")
+TOTALS = ("inoise_spectrum", "onoise_spectrum")
+
+# Bench artefacts: the holds of the floating nodes, the ADC's 100 ohm and the photodiode. The diode's
+# dark-current shot noise is no read noise, and on a DC hold its level is set by the hold resistor.
+ARTEFACTS = ("rpdhold", "rsighold", "routhold", "xadc.radc", "xpd")
+
+# the device that samples its own gate at each point; its kT/C stands in for its noise there
+SAMPLING = {"shs": "xcol.xmem.xsigstore", "shr": "xcol.xmem.xoutstore"}
+
+# CONTRIBUTIONS
+# A device belongs to the group of the longest prefix that matches its path, or else to "other".
+GROUPS = {
+    "xcol.xpix.xmtr": "mtr",
+    "xcol.xamp": "loop",
+    "xcol.xdac": "loop",
+    "rref1": "loop",
+    "rref2": "loop",
+    "xbamp": "loop",
+    "xbdac": "loop",
+    "xcol.xmir": "mirror",
+    "xcol.xpix.xmsel": "mirror",
+    "xcol.xamp.xmkeep": "mirror",
+    "xcol.xamp.xmpdiode": "mirror",
+    "xcol.xamp.xmpbias": "mirror",
+    "xcol.xmem": "memory",
+    "xbped": "memory",
+}
+ORDER = ("mtr", "loop", "mirror", "memory", "other")
+
+
+class Spectrum:
+    """One .noise run: frequency in Hz and the PSD of every output noise vector in V^2/Hz."""
+
+    def __init__(self, frequency, psd):
+        self.frequency = frequency
+        self.psd = psd
+
+
+def read_spectrum(path):
+    """A wrdata file with vector names and a single scale; the vectors are densities in V/sqrt(Hz)."""
+    path = Path(path)
+    if not path.exists():
+        raise figures.MissingFigure(f"{path} is missing")
+    lines = path.read_text(errors="replace").split("\n")
+    names = lines[0].split()
+    if not names or names[0] != "frequency" or "onoise_spectrum" not in names:
+        raise ValueError(f"{path} has no header of noise vectors")
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if len(rows) < 2 or any(len(row) != len(names) for row in rows):
+        raise ValueError(f"{path} has rows that do not match its header")
+    try:
+        data = numpy.array(rows, dtype=float)
+    except ValueError as error:
+        raise ValueError(f"{path} holds a value that is not a number") from error
+    if not numpy.all(numpy.isfinite(data)):
+        raise ValueError(f"{path} holds a value that is not finite")
+    frequency = data[:, 0]
+    if not numpy.all(numpy.diff(frequency) > 0):
+        raise ValueError(f"the frequencies of {path} do not rise")
+    psd = {name: data[:, column] ** 2 for column, name in enumerate(names) if name.startswith("onoise")}
+    return Spectrum(frequency, psd)
+
+
+def joined(low, high):
+    """Two runs of one point as one spectrum; the upper run's first frequency repeats the lower's last."""
+    if set(low.psd) != set(high.psd):
+        raise ValueError("the two bands of a point hold different vectors")
+    keep = high.frequency > low.frequency[-1] * (1 + 1e-9)
+    psd = {name: numpy.concatenate([low.psd[name], high.psd[name][keep]]) for name in low.psd}
+    return Spectrum(numpy.concatenate([low.frequency, high.frequency[keep]]), psd)
+
+
+def sample_spectrum(folder, light, point):
+    low = read_spectrum(folder / f"noise_{light}_{point}_low.txt")
+    high = read_spectrum(folder / f"noise_{light}_{point}_high.txt")
+    return joined(low, high)
+
+
+def device_path(name):
+    """Instance path of a noise vector, e.g. xcol.xpix.xmtr.msky130_fd_pr__pfet_01v8_lvt or rref1."""
+    return re.sub(r"^onoise[._](?:[a-z]\.)?", "", name)
+
+
+def leaves(names):
+    """Each generator with the path of its device. ngspice also writes each device's total, and the
+    device's generators carry its name with a '.' or '_' suffix; only the generators are summed."""
+    names = {name for name in names if name.startswith("onoise") and name not in TOTALS}
+    parent = {}
+    for name in names:
+        for separator in re.finditer(r"[._]", name):
+            if name[:separator.start()] in names:
+                parent[name] = name[:separator.start()]
+    return {name: device_path(parent.get(name, name)) for name in names - set(parent.values())}
+
+
+def matches(path, prefix):
+    return path == prefix or path.startswith(prefix + ".")
+
+
+def group(path):
+    found = [prefix for prefix in GROUPS if matches(path, prefix)]
+    return GROUPS[max(found, key=len)] if found else "other"
+
+
+def generators(spectrum, scale, excluded):
+    """Output current PSD (A^2/Hz) of each generator, the output voltage's times scale in A/V, less every
+    device under an excluded prefix. Each excluded prefix must name a device of the run."""
+    paths = leaves(spectrum.psd)
+    total = sum(spectrum.psd[name] for name in paths)
+    if not numpy.allclose(total, spectrum.psd["onoise_spectrum"], rtol=1e-3, atol=0):
+        raise ValueError("the generators do not add up to the run's total output noise")
+    for prefix in excluded:
+        if not any(matches(path, prefix) for path in paths.values()):
+            raise ValueError(f"no device {prefix} in the run")
+    return {name: (path, spectrum.psd[name] * scale ** 2) for name, path in paths.items()
+            if not any(matches(path, prefix) for prefix in excluded)}
+
+
+def integrated(frequency, sources):
+    return sum(cds_noise.integrate(frequency, psd, LOW, HIGH) for _, psd in sources.values())
+
+
+def cds_variances(frequency, signal, reset, interval):
+    """CDS output variance (A^2) of each generator, with its path; one absent at a point counts zero there."""
+    variances = {}
+    zero = numpy.zeros_like(frequency)
+    for name in set(signal) | set(reset):
+        path = signal[name][0] if name in signal else reset[name][0]
+        signal_psd = signal[name][1] if name in signal else zero
+        reset_psd = reset[name][1] if name in reset else zero
+        psd = cds_noise.weighted(frequency, signal_psd, reset_psd, interval)
+        variances[name] = (path, cds_noise.integrate(frequency, psd, LOW, HIGH))
+    return variances
+
+
+def light_noise(folder, values, light, temperature, interval):
+    """Figures of one light level, in uV rms at the photodiode node."""
+    signal_run = sample_spectrum(folder, light, "shs")
+    reset_run = sample_spectrum(folder, light, "shr")
+    read_run = read_spectrum(folder / f"noise_{light}_rd.txt")
+    if signal_run.frequency.shape != reset_run.frequency.shape or not numpy.allclose(signal_run.frequency, reset_run.frequency, rtol=1e-9):
+        raise ValueError("the signal and reset samples have different frequency grids")
+
+    gm_signal = values[f"gm_sig_us_{light}"] * 1e-6
+    gm_output = values[f"gm_out_us_{light}"] * 1e-6
+    gain = values[f"gain_us_{light}"] * 1e-6
+    if min(gain, gm_signal, gm_output, values["adc_ohm"]) <= 0:
+        raise ValueError(f"gain, gm and the ADC resistance at {light} must be positive")
+
+    # SOURCES AT EACH POINT
+    signal = generators(signal_run, gm_signal, ARTEFACTS + (SAMPLING["shs"],))
+    reset = generators(reset_run, gm_output, ARTEFACTS + (SAMPLING["shr"],))
+    read = generators(read_run, 1 / values["adc_ohm"], ARTEFACTS)
+
+    # CDS AND SAMPLED kT/C
+    sums = dict.fromkeys(ORDER, 0.0)
+    for path, variance in cds_variances(signal_run.frequency, signal, reset, interval).values():
+        sums[group(path)] += variance
+    ktc = (cds_noise.sampled_ktc(temperature, values[f"cap_sig_pf_{light}"] * 1e-12, gm_signal)
+           + cds_noise.sampled_ktc(temperature, values[f"cap_out_pf_{light}"] * 1e-12, gm_output))
+    sums["memory"] += ktc
+    read_phase = integrated(read_run.frequency, read)
+
+    def referred(variance):
+        return math.sqrt(variance) / gain * 1e6
+
+    found = {f"read_noise_uv_{light}": referred(sum(sums.values()) + read_phase),
+             f"column_gain_us_{light}": gain * 1e6,
+             f"signal_sample_uv_{light}": referred(integrated(signal_run.frequency, signal)),
+             f"reset_sample_uv_{light}": referred(integrated(reset_run.frequency, reset)),
+             f"read_phase_uv_{light}": referred(read_phase)}
+    for name in ORDER:
+        found[f"{name}_uv_{light}"] = referred(sums[name])
+    found[f"memory_ktc_uv_{light}"] = referred(ktc)
+    return found
+
+
+def read_noise(folder, temperature, interval=INTERVAL):
+    """Every figure of the bench; read_noise_uv is the worse of dark and full scale."""
+    folder = Path(folder)
+    quantities = ("gain_us", "gm_sig_us", "gm_out_us", "cap_sig_pf", "cap_out_pf")
+    names = ["adc_ohm"] + [f"{quantity}_{light}" for light in LIGHTS for quantity in quantities]
+    values = figures.read(folder / "run.log", names)
+    found = {}
+    for light in LIGHTS:
+        found |= light_noise(folder, values, light, temperature, interval)
+    return {"read_noise_uv": max(found[f"read_noise_uv_{light}"] for light in LIGHTS)} | found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="read noise of the noise bench, referred to pd")
+    parser.add_argument("--folder", help="run folder of the noise bench (default: $SIGNOFF_DIR)")
+    parser.add_argument("--temperature", type=float, help="in C (default: $SIGNOFF_TEMP)")
+    args = parser.parse_args(argv)
+    try:
+        folder = args.folder or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise figures.MissingFigure("no run folder: SIGNOFF_DIR is not set")
+        temperature = args.temperature
+        if temperature is None:
+            if not os.environ.get("SIGNOFF_TEMP"):
+                raise figures.MissingFigure("no temperature: SIGNOFF_TEMP is not set")
+            temperature = float(os.environ["SIGNOFF_TEMP"])
+        found = read_noise(folder, temperature)
+    except (figures.MissingFigure, ValueError) as error:
+        print(f"Error: {error}")
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

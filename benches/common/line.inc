@@ -1,0 +1,23 @@
+* LINE CLOCKS
+* One 125 us line a period, the first starting at tstart. Each clock enters through 1 kohm with
+* 1 ns edges, the way the sensor's timing generator drives the column.
+
+.param tline = 125u
+.param tedge = 1n
+.param tstart = 0
+.param tshs = 1.6u
+
+ven en_s 0 pwl(0 0 {tedge} {vdd} 8u {vdd} {8u + tedge} 0 {tline} 0) r=0 td={tstart}
+rens en_s en 1k
+
+vshs shs_s 0 pwl(0 0 {tshs} 0 {tshs + tedge} {vdd} 3.5u {vdd} {3.5u + tedge} 0 {tline} 0) r=0 td={tstart}
+rshs shs_s shs 1k
+
+vrstc rst_s 0 pwl(0 0 3.6u 0 {3.6u + tedge} {vdd} 6u {vdd} {6u + tedge} 0 7.6u 0 {7.6u + tedge} {vdd} 7.95u {vdd} {7.95u + tedge} 0 {tline} 0) r=0 td={tstart}
+rrst rst_s rst 1k
+
+vshr shr_s 0 pwl(0 0 3.8u 0 {3.8u + tedge} {vdd} 5.9u {vdd} {5.9u + tedge} 0 {tline} 0) r=0 td={tstart}
+rshr shr_s shr 1k
+
+vrd rd_s 0 pwl(0 0 6u 0 {6u + tedge} {vdd} 7.5u {vdd} {7.5u + tedge} 0 {tline} 0) r=0 td={tstart}
+rrd rd_s rd 1k

@@ -1,0 +1,27 @@
+* BENCH SOURCES
+
+* bias current into an ib_* pin
+* A kit pfet mirror fed by the bench's 1 uA reference, so the pin sees a real output resistance and
+* compliance. The output device draws from vdd, so the power bench counts the pin current at vdd;
+* the reference branch has a supply of its own, because it belongs to the system's bias generator.
+.subckt bench_bias out vdd vss
+vrefsup refsup vss {vdd}
+iref ref vss 1u
+xmref ref ref refsup refsup sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmout out ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends bench_bias
+
+* photodiode
+* Photocurrent beside the kit's n+/p-well diode of 40 um2; iph is the photocurrent in A.
+.subckt bench_photodiode pd vss iph=0
+iph pd vss {iph}
+xd vss pd sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=26
+.ends bench_photodiode
+
+* ADC input
+* 0.9 V through 100 ohm with 1 pF; the current into viadc is the column's output.
+.subckt bench_adc iout vss
+cadc iout vss 1p
+radc iout adc 100
+viadc adc vss 0.9
+.ends bench_adc

@@ -1,0 +1,78 @@
+* gain: CDS gain over the photodiode swing at the lowest and highest settings, with the logic
+
+.include ../cells/column.spice
+.include common/line.inc
+.include common/sources.inc
+
+* SETTINGS AND LIGHT
+* Lines 1 and 2: lowest gain (Vsd 25 mV, x1), dark then full scale. Lines 3 and 4: highest gain
+* (Vsd 120 mV, x2), dark then full scale. vref1 and gsel change in the power-down gap before
+* line 3, and the register takes gsel at line 3's enable.
+.param tstart = 0.5u
+.param iph_full = 432p
+.param trel = {tstart + 7.955u}
+.param tswitch = {tstart + tline + 60u}
+
+* supplies and references, vref1 stepped by the system between settings
+vsup vdd 0 {vdd}
+vref2s vref2_s 0 {vref2}
+rref2 vref2_s vref2 10
+vref1s vref1_s 0 pwl(0 1.525 {tswitch} 1.525 {tswitch + 1u} 1.43)
+rref1 vref1_s vref1 1k
+vrsts vrst_s 0 {vrst}
+rrsts vrst_s vrst 100
+
+* logic pins: code 16, gsel stepped with vref1
+vrstn rst_n_s 0 pwl(0 0 0.2u 0 {0.2u + 1n} {vdd})
+rrstn rst_n_s rst_n 1k
+vgsel gsel_s 0 pwl(0 0 {tswitch} 0 {tswitch + 1n} {vdd})
+rgsel gsel_s gsel 1k
+vtrim4 trim4_s 0 {vdd}
+rtrim4 trim4_s trim4 1k
+rtrim3 0 trim3 1k
+rtrim2 0 trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
+
+xcol vdd 0 vref2 vref1 vrst pd ib_amp ib_dac ib_ped en rst_n gsel trim0 trim1 trim2 trim3 trim4
++ rst shs shr rd iout column
+
+xpd pd 0 bench_photodiode
+iph pd 0 pwl(0 0 {trel} 0 {trel + 1n} {iph_full} {trel + tline} {iph_full} {trel + tline + 1n} 0
++ {trel + 2 * tline} 0 {trel + 2 * tline + 1n} {iph_full})
+xbamp ib_amp vdd 0 bench_bias
+xbdac ib_dac vdd 0 bench_bias
+xbped ib_ped vdd 0 bench_bias
+xadc iout 0 bench_adc
+
+.ic v(pd)={vrst}
+
+.csparam tfirst = {tstart}
+.csparam tstep = {tline}
+.csparam tstop = {tstart + 3 * tline + 8u}
+
+.control
+save v(pd) i(v.xadc.viadc) v(vref2) v(xcol.xcore.sense)
+tran 10n $&tstop
+let iout = -i(v.xadc.viadc)
+let vsd = v(vref2) - v(xcol.xcore.sense)
+let index = 0
+foreach line 1 2 3 4
+  let start = tfirst + index * tstep
+  let tshs = start + 3.5e-6
+  let tshr = start + 5.9e-6
+  let trd0 = start + 6.3e-6
+  let trd1 = start + 7.4e-6
+  meas tran pd_shs_$line find v(pd) at=$&tshs
+  meas tran pd_shr_$line find v(pd) at=$&tshr
+  meas tran iout_$line avg iout from=$&trd0 to=$&trd1
+  meas tran vsd_$line find vsd at=$&tshs
+  let index = index + 1
+end
+* gain in uA/V: output change over the change of pd at the signal sample
+let gain_low = (iout_2 - iout_1) / (pd_shs_1 - pd_shs_2) * 1e6
+let gain_high = (iout_4 - iout_3) / (pd_shs_3 - pd_shs_4) * 1e6
+let ratio = gain_high / gain_low
+print gain_low gain_high ratio
+.endc
+.end

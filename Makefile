@@ -1,0 +1,60 @@
+# Eupax column front end
+
+SIGNOFF ?= signoff
+CONFIG := signoff/eupax.toml
+CORNER ?= tt
+PYTHON ?= python3
+BENCHES := pixel amp_op loop settle startup cds_memory trim_dac column_trim gain linearity noise power trim
+
+.PHONY: all deps rtl tables column test pytest signoff pixel-regular plots clean $(BENCHES)
+
+all: rtl
+
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# LOGIC
+build/rtl/trim_logic.vvp: rtl/trim_logic.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+rtl: build/rtl/trim_logic.vvp
+
+# SIZING
+tables:
+	$(PYTHON) sizing/gmid.py build
+
+# WHOLE COLUMN AT TYPICAL
+column: deps rtl
+	$(SIGNOFF) sim $(CONFIG) column --corner tt
+
+# TESTS AND SIGN-OFF (what CI runs)
+test: deps rtl pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration, whole, then the spread of the trimmed samples about their mean.
+signoff: rtl
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	$(PYTHON) -m eupax.trim_spread build/signoff/eupax/spec/trim --samples 20 || status=1; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# ONE BENCH AT ONE CORNER
+$(BENCHES): deps rtl
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+pixel-regular:
+	$(SIGNOFF) sim $(CONFIG) pixel_regular --corner ss_cold
+
+# PLOTS FOR THE DATASHEET
+plots: rtl
+	$(PYTHON) -m pip install -q matplotlib
+	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --out build/plots
+	$(PYTHON) doc/plots.py build/plots/spec doc
+
+clean:
+	rm -rf build

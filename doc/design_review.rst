@@ -1,0 +1,179 @@
+Design review
+=============
+
+The plan of the column was reviewed before design work, by reviewers who had only the
+specification and the plan. Each finding below gives the failing case they worked through, its
+severity, the fix taken into the architecture, and the bench or run that covers it. A second
+review of the plan added four cases (R1 to R4), entered where they held.
+
+Bench names refer to ``signoff/eupax.toml``; the project's own rows on them start with
+``review_``. Results are from the schematic, from ``signoff run signoff/eupax.toml`` at tt,
+ss_cold and ff_hot unless a row says otherwise. No layout is drawn yet, so nothing here is from an
+extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 24 20 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 1
+     - A regular ``pfet_01v8`` as Mtr sits below threshold at reset (Vsg 0.90 V), so dark current,
+       linearity, gain ratio and the dark loop all fail
+     - serious
+     - Mtr is ``pfet_01v8_lvt``
+     - bench ``pixel`` (row ``review_mtr_triode``); ``make pixel-regular`` for the failing device
+     - triode margin at reset 97 mV at ss_cold, Vsd 136 mV; the regular device is recorded in the
+       failure notes (10.8 to -100 mV, 2 nA at reset)
+   * - 2
+     - With a regular pfet stage-1 load the input pair of the amplifier leaves saturation at
+       ss_cold and at fs 85 C, 1.71 V
+     - serious
+     - lvt stage-1 load and stage-2 device
+     - bench ``amp_op`` (rows ``review_amp_headroom``, ``review_amp_headroom_high``)
+     - at least 106 mV over Vdsat over the three corners; fs 85 C 1.71 V run once by hand outside
+       CI (74 mV, keep-alive device)
+   * - 3
+     - A regular Msel needs its gate at 0.14 to 0.19 V at full scale, x2, code 31, where the
+       stage-2 sink leaves saturation
+     - serious
+     - lvt Msel, W 8 um, gate kept at or above 0.3 V
+     - bench ``amp_op`` (row ``review_msel_gate``), pd pulled to 0 V
+     - 0.66 V at ss_cold
+   * - 4
+     - A regular pfet signal memory puts the CDS node at 0.38 to 0.48 V during shs at ss_cold,
+       below what the mirror's cascodes need
+     - serious
+     - long-L lvt signal memory
+     - bench ``cds_memory`` (prints the CDS node at the end of shs)
+     - 0.75 V at x2, full scale, ss_cold, against a mirror compliance of about 0.5 V
+   * - 5
+     - Plain memories see the CDS node move by about 1 V between phases and give 3 to 11% gain
+       error
+     - serious
+     - both memories cascoded, read through a cascode
+     - bench ``cds_memory`` at dark, mid and full, x1 and x2 (row ``review_memory_error``)
+     - see the results table of the README
+   * - 6
+     - Everything starves at dark and lowest gain: phase margin near 26 degrees, slow mirror and
+       memory
+     - serious
+     - en-gated keep-alive current of about 1 uA into the sense node
+     - benches ``loop``, ``settle`` (Vsd 25 and 120 mV, dark and full scale) and ``startup`` (dark,
+       lowest gain, code 0, after a 117 us power-down)
+     - rows ``phase_margin``, ``vsd_settling`` and ``mirror_startup``; crossings not yet run in CI
+   * - 7
+     - The settling budget left out the slew from the parked level
+     - serious
+     - slew plus five time constants budgeted; amplifier at about 8 uA, slew 2.4 V/us
+     - bench ``settle`` from the real power-down state
+     - row ``vsd_settling``
+   * - 8
+     - CDS weighting of 4 sin^2 assumes equal transfers, but Mtr's gds differs between the samples
+       at full scale, so low-frequency loop noise survives
+     - serious
+     - .noise at both operating points, each source weighted as S_s + S_r - 2 sqrt(S_s S_r)
+       cos(2 pi f T)
+     - ``tests/test_cds_noise.py`` (equal transfers, no reset transfer, 1/f source with a known
+       integral); bench ``noise`` at dark and full scale
+     - tests pass; row ``read_noise``
+   * - 9
+     - A pedestal flowing during shs makes the signal memory sink current at lowest gain and dark
+     - serious
+     - the pedestal is switched in by shr only
+     - bench ``cds_memory`` (row ``review_signal_memory_dark``)
+     - 1.58 uA in the signal memory at tt
+   * - 10
+     - The function figure has no meaning at dark, and the pedestal's error was not separated
+     - serious
+     - each bright line's change from the dark line, against k times its change in (Isig - Irst)
+     - ``tests/test_transfer.py``, ``tests/test_post.py`` (known pedestal and gain, lines in both
+       orders, a missing line fails)
+     - tests pass
+   * - 11
+     - A bare decoder gives unknown outputs and no clocked path, and a change of gsel between shs
+       and shr gives an error near 43% of full scale
+     - serious
+     - trim and gsel registered on en's rising edge, asynchronous reset to code 16 and x1
+     - bench ``column_trim`` (line 6 changes trim and gsel between shs and shr; row
+       ``review_gain_through_logic``); bench ``trim_dac`` (rows ``review_register_hold``,
+       ``review_register_reset``); the Icarus reset test and the flow are not built yet
+     - line 6 unchanged and line 7 changed, see the README
+   * - 12
+     - Single-device sampling switches fail at the ends of the CDS node's range
+     - minor
+     - transmission gates with local clock inverters
+     - bench ``cds_memory`` at ss_cold and ff_hot
+     - row ``review_memory_error``
+   * - 13
+     - en's edges pull the floating pd through Mtr's channel
+     - minor
+     - the shutter reset is released while the loop runs, so the fall and rise of en cancel
+     - bench ``column`` (three whole lines)
+     - the pull measured at 120 mV is 28 to 30 mV (bench ``settle``), a little above the 21 to 24 mV
+       of the plan; the model that carries the residual is not built yet
+   * - 14
+     - Diode leakage at 85 C moves pd by up to 50 mV over a line
+     - minor
+     - benches read pd at the sampling edges
+     - benches ``column``, ``gain``, ``linearity`` and ``column_trim`` print pd at both edges
+     - done
+   * - 15
+     - A column trimmed at mid gain carries its error to the other settings
+     - minor
+     - the datasheet reports the gain error at each setting after a mid-gain trim, from the model
+     - not built yet (the model)
+     - open
+   * - 16
+     - Budget arithmetic of the plan
+     - minor
+     - budgets rederived; the search uses the step of the model
+     - the trim search on transistors walks the code until the gain is bracketed
+     - open until the model exists
+   * - 17
+     - 360 transistor transients in the trim row fit CI only at 15 s or less each
+     - minor
+     - the trim row runs as 60 separate sample runs; the time per transient is recorded
+     - README, CPU time
+     - recorded in the README
+   * - 18
+     - The output load and the keep-alive were missing from the power count
+     - minor
+     - counted; the power bench integrates every supply, reference and the ADC load
+     - bench ``power``
+     - row ``power``
+   * - R1
+     - A one-hot active-high decoder on pfet tap switches closes 31 taps: the column barely
+       responds to trim, and every row could still pass
+     - serious
+     - tap selects active low in both the logic and the DAC
+     - bench ``column_trim``: the whole column with its logic at codes 0 and 31 and at x2 (rows
+       ``review_trim_through_logic``, ``review_gain_through_logic``); ``tests/test_post.py`` plants a
+       reversed polarity
+     - Vsd steps within 0.06 mV of 1 mV a code at tt
+   * - R2
+     - The trimmed-gain row judges samples against the mismatch-free column, which may differ from
+       the run's mean by a bias common to all samples
+     - serious
+     - the mean of the printed sample gains is taken at each corner, and CI fails if a sample is
+       more than 2% from it
+     - ``eupax/trim_spread.py`` after ``signoff run`` (``make signoff``); ``tests/test_trim_spread.py``
+       holds the case of the review (19 samples at -1.0%, one at +1.9%)
+     - see the CI log
+   * - R3
+     - The read-noise estimate left out the output memory's live noise during rd
+     - serious
+     - a .noise at the rd operating point, output memory driving the ADC load, integrated to 10 MHz
+       and added in RSS
+     - bench ``noise`` (printed as the read-phase term)
+     - included in ``noise.read_noise_uv``
+   * - R4
+     - Vsd settling was budgeted at dark, but the longest slew is at full-scale light
+     - serious
+     - settling run at dark and at full scale, for both Vsd values; the worst is reported
+     - bench ``settle``
+     - worst point printed; row ``vsd_settling``

@@ -57,15 +57,18 @@ extracted netlist.
      - serious
      - both memories cascoded, read through a cascode
      - bench ``cds_memory`` at dark, mid and full, x1 and x2 (row ``review_memory_error``)
-     - see the results table of the README
+     - 0.48, 0.74 and 0.49% of full scale (tt, ss_cold, ff_hot), about 0.42% of it from the
+       mirror's output conductance
    * - 6
      - Everything starves at dark and lowest gain: phase margin near 26 degrees, slow mirror and
        memory
      - serious
      - en-gated keep-alive current of about 1 uA into the sense node
-     - benches ``loop``, ``settle`` (Vsd 25 and 120 mV, dark and full scale) and ``startup`` (dark,
+     - benches ``loop``, ``settle`` (Vsd 25 and 120 mV, dark and full scale, and dark at lowest gain
+       and code 0: rows ``review_loop_starved``, ``review_settle_starved``) and ``startup`` (dark,
        lowest gain, code 0, after a 117 us power-down)
-     - rows ``phase_margin``, ``vsd_settling`` and ``mirror_startup``; crossings not yet run in CI
+     - at code 0, dark: phase margin 82.4, 86.9 and 77.9 degrees and settling 0.69, 0.43 and 0.75 us
+       (tt, ss_cold, ff_hot); start-up 0.49, 0.34 and 0.64 us; the crossings are not yet run
    * - 7
      - The settling budget left out the slew from the parked level
      - serious
@@ -102,7 +105,8 @@ extracted netlist.
      - bench ``column_trim`` (line 6 changes trim and gsel between shs and shr; row
        ``review_gain_through_logic``); bench ``trim_dac`` (rows ``review_register_hold``,
        ``review_register_reset``); the Icarus reset test and the flow are not built yet
-     - line 6 unchanged and line 7 changed, see the README
+     - line 6 reads as code 16, x1 (gain within 0.01% of line 2) and line 7 as code 31, x2
+       (within 1.1% of k Vsd) at every corner
    * - 12
      - Single-device sampling switches fail at the ends of the CDS node's range
      - minor
@@ -154,7 +158,8 @@ extracted netlist.
      - bench ``column_trim``: the whole column with its logic at codes 0 and 31 and at x2 (rows
        ``review_trim_through_logic``, ``review_gain_through_logic``); ``tests/test_post.py`` plants a
        reversed polarity
-     - Vsd steps within 0.06 mV of 1 mV a code at tt
+     - Vsd steps within 0.06 mV of 1 mV a code at tt; 1.7 and 1.9 mV off at code 0 at ss_cold and
+       ff_hot, where the string's step is 1.11 and 0.89 mV (the resistor corner); gains within 1.1%
    * - R2
      - The trimmed-gain row judges samples against the mismatch-free column, which may differ from
        the run's mean by a bias common to all samples
@@ -163,7 +168,7 @@ extracted netlist.
        more than 2% from it
      - ``eupax/trim_spread.py`` after ``signoff run`` (``make signoff``); ``tests/test_trim_spread.py``
        holds the case of the review (19 samples at -1.0%, one at +1.9%)
-     - see the CI log
+     - worst sample 0.66, 0.70 and 0.68% from its corner's mean (tt, ss_cold, ff_hot)
    * - R3
      - The read-noise estimate left out the output memory's live noise during rd
      - serious

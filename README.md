@@ -50,6 +50,8 @@ the real-number model does not exist yet.
 | Vsd within 1% after enable | at most 1.5 us | 0.75 | 0.60 | 0.85 | settle |
 | Average power | at most 5 uW | 3.65 | | | power |
 | Mirror start-up after power-down | at most 1 us | 0.49 | 0.34 | 0.64 | startup |
+| Phase margin, dark, lowest gain, code 0 (own row) | at least 55 deg | 82.4 | 86.9 | 77.9 | loop |
+| Vsd settling, same point (own row) | at most 1.5 us | 0.69 | 0.43 | 0.75 | settle |
 | Model against transistors | at most 3% | not built | | | |
 
 Read noise misses its limit at ff_hot, and the stretch goal of 400 uV at tt is missed. At x2 and
@@ -63,7 +65,8 @@ runs that cover them are in `doc/design_review.rst`; design failures met on the 
 CPU time on one core: one single-line transient of the analog column takes about 2 s, a gain
 measurement of the trim search (model load and two single-line transients) 4.5 s, and the
 three-line column bench with its logic 30 s. One trim sample takes five or six gain measurements.
-The whole CI run took 21 minutes of wall time on 8 cores; its `signoff run` took 7.
+A whole CI run from a clean clone took 403 s of wall time on 8 cores and 47 minutes of CPU, of which
+`signoff run` took 396 s.
 
 ## Using it
 

@@ -39,3 +39,15 @@ def read(path, names):
             raise MissingFigure(f"{name} is {value} in {path}")
         values[name] = value
     return values
+
+
+def report(compute, failures=()):
+    """Print each figure of compute() as name = number, or its error; the exit status of a bench command."""
+    try:
+        found = compute()
+    except (MissingFigure, ValueError, *failures) as error:
+        print(f"Error: {error}")
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -211,7 +211,7 @@ def main(argv=None):
     parser.add_argument("--folder", help="run folder of the noise bench (default: $SIGNOFF_DIR)")
     parser.add_argument("--temperature", type=float, help="in C (default: $SIGNOFF_TEMP)")
     args = parser.parse_args(argv)
-    try:
+    def compute():
         folder = args.folder or os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise figures.MissingFigure("no run folder: SIGNOFF_DIR is not set")
@@ -220,14 +220,9 @@ def main(argv=None):
             if not os.environ.get("SIGNOFF_TEMP"):
                 raise figures.MissingFigure("no temperature: SIGNOFF_TEMP is not set")
             temperature = float(os.environ["SIGNOFF_TEMP"])
-        found = read_noise(folder, temperature)
-    except (figures.MissingFigure, ValueError) as error:
-        print(f"Error: {error}")
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return read_noise(folder, temperature)
 
+    return figures.report(compute)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -92,21 +92,15 @@ def main(argv=None):
     parser.add_argument("--levels", type=int, default=9, help="light levels of the linearity run")
     parser.add_argument("--log", help="ngspice log (default: $SIGNOFF_DIR/run.log)")
     args = parser.parse_args(argv)
-    try:
+    def compute():
         log = Path(args.log) if args.log else log_path()
         if args.bench == "column":
-            found = column(log, args.gain)
-        elif args.bench == "column_trim":
-            found = column_trim(log)
-        else:
-            found = linearity_figures(log, args.levels)
-    except (figures.MissingFigure, ValueError) as error:
-        print(f"Error: {error}")
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+            return column(log, args.gain)
+        if args.bench == "column_trim":
+            return column_trim(log)
+        return linearity_figures(log, args.levels)
 
+    return figures.report(compute)
 
 if __name__ == "__main__":
     sys.exit(main())

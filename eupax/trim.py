@@ -164,19 +164,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="production trim of one column on transistors")
     parser.add_argument("--vref1", type=float, default=1.478, help="mid gain: Vsd 72 mV below vref2")
     args = parser.parse_args(argv)
-    try:
+    def compute():
         vref2 = float(environment("SIGNOFF_VREF2"))
         column = Column(environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
                         args.vref1, vref2, float(environment("SIGNOFF_VRST")))
         corner = Conditions(float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VDD")), mismatch=True)
-        found = trim(column, corner, (vref2 - args.vref1) * 1e3)
-    except (SimulationFailed, figures.MissingFigure, ValueError) as error:
-        print(f"Error: {error}")
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return trim(column, corner, (vref2 - args.vref1) * 1e3)
 
+    return figures.report(compute, (SimulationFailed,))
 
 if __name__ == "__main__":
     sys.exit(main())

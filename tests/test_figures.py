@@ -49,3 +49,14 @@ def test_measure_with_window(tmp_path):
     log.write_text("iout_1              =  1.313076e-06 from=  6.800000e-06 to=  7.904294e-06\n"
                    "isig_1 = 2e-6 at= 3.99e-06\n")
     assert read(log, ["iout_1", "isig_1"]) == {"iout_1": 1.313076e-06, "isig_1": 2e-6}
+
+
+def test_report_prints_figures_and_fails_on_error(capsys):
+    from eupax.figures import report
+    assert report(lambda: {"gain_ua_per_v": 5.95}) == 0
+    assert capsys.readouterr().out == "gain_ua_per_v = 5.95\n"
+
+    def broken():
+        raise MissingFigure("iout_3 is not printed")
+    assert report(broken) == 1
+    assert capsys.readouterr().out.startswith("Error: iout_3")

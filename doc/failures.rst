@@ -35,6 +35,8 @@ Amplifier
 Loop benches
 ------------
 
+- Figure names lost their suffix: ``set point = 1414_dark`` is read by ngspice as the number 1414.
+  Fix: labels that start with a letter (``code31_dark``).
 - Vsd read as -0.13 mV in the loop bench: it was taken from the AC plot, which holds small-signal
   values. Fix: an ``op`` before the AC runs.
 - Every point of a loop run at full scale: in ``.control``, ``if $light = dark`` compares with a
@@ -74,6 +76,16 @@ Trim DAC and logic
 Column benches
 --------------
 
+- The first Mtr (W 2 um, L 2.8 um) gave 5.1 uA at full scale and Vsd 120 mV (tt), not the 7 uA of
+  the power budget: scaling from a W/L 1 device at L 2 um missed the length dependence. Fix: W 2.8 um,
+  L 2.8 um, 7.1 uA (bench ``pixel``).
+- The function figure could not be read from the column log: an ``avg`` measure prints its window
+  after the value (``iout_1 = ... from= ... to= ...``), which the log reader took for a garbled line.
+  The reader now accepts a trailing window and still refuses any other text; a test holds the case.
+- Read noise at ff_hot rose by 143 uV from the photodiode's shot noise on the bench's 1 Gohm hold of
+  pd, in the signal sample only. Dark-current shot noise is not read noise, and its level was set by
+  the hold resistor; the photodiode, the holds and the ADC's 100 ohm are left out of the noise sums,
+  and the deck says so.
 - Mirror start-up read 1.009 us against 1 us at tt: before shs the CDS node is held by nothing, so
   the mirror's output sat in triode near 0.12 V and its current crept up with the node. The start-up
   bench raises shs with en, so the mirror works into the tracking signal memory, its load in a line;

@@ -1,6 +1,6 @@
 * switched-current CDS memory
 
-.subckt cds_memory vdd vss en shs shr rd ib_ped cds iout
+.subckt cds_memory vdd vss en shs shr rd gsel ib_ped cds iout
 
 * CLOCK INVERTERS
 * minimum size, one pair per clock beside the switches it drives
@@ -23,6 +23,24 @@ xrdbn rd_b rd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xrdbp rd_b rd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrdtn rd_t rd_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrdtp rd_t rd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* x2 clocks
+* shs and shr gated by gsel drive the second half of each memory
+xgselbn gsel_b gsel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgselbp gsel_b gsel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xshs2p0 shs2_b shs vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xshs2p1 shs2_b gsel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xshs2n0 shs2_b shs shs2_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xshs2n1 shs2_m gsel vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xshs2tn shs2_t shs2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshs2tp shs2_t shs2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+xshr2p0 shr2_b shr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xshr2p1 shr2_b gsel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xshr2n0 shr2_b shr shr2_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xshr2n1 shr2_m gsel vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xshr2tn shr2_t shr2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshr2tp shr2_t shr2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * late copies of shs and shr
 * The pedestal, the output cascode and the park switch must let go only after the gate
@@ -70,21 +88,45 @@ xbiassink vcp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.121
 xbiasp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvcpoff vcp en_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* SIGNAL MEMORY ENABLE
+* The held signal current is not used during rd, so the cascode gate is parked at vdd then; that
+* saves 0.35 uW at highest gain and full scale. The output gates' switches then see cds pulled
+* low by the mirror, whose leak moves the read by under 0.01% of full scale at 85 C.
+xcascn vcp rd_b vcpc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcascp vcp rd_t vcpc vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcascoff vcpc rd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * SIGNAL MEMORY
-* gm/ID 5.5 at 18 uA (tt) for low kT/C noise; cds stays at 0.75 V at 16 uA (ss_cold)
-xsigstore sigdrain siggate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Two equal halves on one drain node and cascode. The first samples in every setting; the second
+* samples with it only at x2, where the current doubles, so the held gates see the band of x1 at
+* the same pixel current (1.8 MHz at x2, full scale, 85 C) and a dark line after a bright one
+* keeps under 0.1% at every setting.
+* gm/ID 5.4 at 9 uA (x2 full scale, a half); W 14 holds cds at 0.95 V or more at x1 full scale,
+* 1.71 V, 85 C, where a narrower half costs the memory its accuracy
+xsigstore sigdrain siggate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * gm/ID 14 at 18 uA, so its Vsg moves little over the 1.5 to 18 uA range
-xsigcasc cds vcp sigdrain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsigcasc cds vcpc sigdrain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * gate switch
 xsigswn cds shs_t siggate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsigswp cds shs_b siggate vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* storage, 3.9 pF beside 0.5 pF of gate
+* storage, 3.9 pF beside 0.35 pF of gate
 xsigcap0 siggate vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xsigcap1 siggate vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xsigcap2 siggate vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xsigcap3 siggate vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* second half
+* At x1 its gate is parked at vdd; L 1 keeps the park's leak onto the held gate at x2 in the pA range.
+xsigstoreb sigdrain siggateb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xsigswbn cds shs2_t siggateb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsigswbp cds shs2_b siggateb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsigoffb siggateb gsel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsigcapb0 siggateb vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xsigcapb1 siggateb vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xsigcapb2 siggateb vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xsigcapb3 siggateb vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * PEDESTAL
 * 1.1 to 1.25 uA from the vcp reference, switched onto cds in shr only
@@ -94,12 +136,14 @@ xpedswn peddrain shr_l cds vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xpedswp peddrain shr_lb cds vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT MEMORY
-* gm/ID 5.5 at 11 uA (tt)
-xoutstore outdrain outgate vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Two halves, as in the signal memory. lvt, gm/ID 4.3 at 4.6 uA (x2 full scale, a half): the low
+* threshold keeps the CDS node in shr, which equals the output gate, at 0.93 V or less, so the
+* signal memory above it keeps its headroom at 1.71 V and 85 C.
+xoutstore outdrain outgate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * cascodes to cds (shr) and to iout (rd)
-* Equal devices on one vcn, so the storage drain sits at the same 0.44 V in sample and read.
-* gm/ID 16 at 11 uA.
+* Equal devices on one vcn, so the storage drain sits at the same voltage in sample and read.
+* gm/ID 16 at 9 uA.
 xoutcascs cds casgate_s outdrain vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xoutcascr iout casgate_r outdrain vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -120,12 +164,23 @@ xoutcap0 outgate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xoutcap1 outgate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xoutcap2 outgate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
+* second half, its gate parked at vss at x1
+xoutstoreb outdrain outgateb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xoutswbn cds shr2_t outgateb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutswbp cds shr2_b outgateb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutoffb outgateb gsel_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutcapb0 outgateb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xoutcapb1 outgateb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xoutcapb2 outgateb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 * CDS PARK
 * Outside shs and shr nothing balances the signal memory, and cds would run up to vdd, push
 * the signal cascode into triode and put a volt across the held gates' switches. A copy of
-* the output storage device takes the excess instead and holds cds near the output gate.
+* * the output storage device takes the excess instead and holds cds near the output gate. It is a
+* regular nfet at twice the width of a half, which keeps the mirror's outputs in saturation while
+* parked.
 xparkswn cds park_t parknode vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xparkswp cds park_b parknode vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xparkdiode parknode parknode vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xparkdiode parknode parknode vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=4 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 .ends cds_memory

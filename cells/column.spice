@@ -28,9 +28,9 @@ xcore vdd vss vref2 vref1 vrst pd ib_amp ib_dac ib_ped en gsel_q tap_n0 tap_n1 t
 + tap_n25 tap_n26 tap_n27 tap_n28 tap_n29 tap_n30 tap_n31 rst shs shr rd iout
 
 xpix pd rst vrst vref2 sense gate col vss pixel
-xamp vdd vss en ib_amp vref1t sense gate vsd_amp
+xamp vdd vss en shs ib_amp vref1t sense gate vsd_amp
 xmir col cds gsel_q vdd vss mirror
-xmem vdd vss en shs shr rd ib_ped cds iout cds_memory
+xmem vdd vss en shs shr rd gsel_q ib_ped cds iout cds_memory
 xdac vdd vss en ib_dac vref1 vref1t tap_n0 tap_n1 tap_n2 tap_n3 tap_n4 tap_n5 tap_n6 tap_n7
 + tap_n8 tap_n9 tap_n10 tap_n11 tap_n12 tap_n13 tap_n14 tap_n15 tap_n16 tap_n17 tap_n18 tap_n19
 + tap_n20 tap_n21 tap_n22 tap_n23 tap_n24 tap_n25 tap_n26 tap_n27 tap_n28 tap_n29 tap_n30

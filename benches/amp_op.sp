@@ -47,6 +47,12 @@ vtap0 tap_n0 0 {code == 0 ? 0 : vdd}
 vtap16 tap_n16 0 {code == 16 ? 0 : vdd}
 vtap31 tap_n31 0 {code == 31 ? 0 : vdd}
 
+* DC HOLDS OF THE SAMPLED BIAS LINES
+* In a line the amplifier's bias lines are sampled when shs rises and held; here shs is a level,
+* so 1 Gohm from each diode holds the line at its sampled value.
+rholdn xcol.xamp.nbias xcol.xamp.nbiash 1g
+rholdp xcol.xamp.pbias xcol.xamp.pbiash 1g
+
 .control
 let worst_high = 10
 let worst_low = 10

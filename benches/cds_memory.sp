@@ -10,10 +10,12 @@
 .param ksel = 0
 
 * PIXEL STAND-IN
-* A kit pfet whose gate steps from the signal to the reset level when rst rises. The gate is
-* set by a diode fed with the wanted current, so the levels hold at every corner.
+* A kit pfet whose gate steps from the signal to the reset level when rst rises, in each of two
+* lines, the first unmeasured. The gate is set by a diode fed with the wanted current, so the
+* levels hold at every corner.
 * W 8 L 4 runs near 0.25 V overdrive at 7 uA and stays saturated with col near 0.8 V.
-iref ref 0 pwl(0 {isig} 3.6u {isig} {3.6u + 20n} {irst})
+iref ref 0 pwl(0 {isig} 3.6u {isig} {3.6u + 20n} {irst} {tline} {irst} {tline + 20n} {isig}
++ {tline + 3.6u} {isig} {tline + 3.6u + 20n} {irst})
 xref ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpix pixdrain ref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vpix pixdrain col 0
@@ -32,8 +34,10 @@ cw_cds cds 0 10f
 * MEMORY AND ADC
 xped pedsource vdd 0 bench_bias
 vped pedsource ib_ped 0
-xmem vdd 0 en shs shr rd ib_ped cds iout cds_memory
+xmem vdd 0 en shs shr rd gsel ib_ped cds iout cds_memory
 xadc iout 0 bench_adc
+
+.csparam tfirst = {tline}
 
 .control
 save v(cds) i(vpix) i(vkeep) i(vmirvss) i(vped) i(v.xadc.viadc)
@@ -82,18 +86,29 @@ while point < 7
   alterparam isig = $&isig_value
   alterparam irst = $&irst_value
   reset
-  tran 2n 7.6u 0 10n
+  let tstop = tfirst + 7.6u
+  tran 2n $&tstop 0 10n
+
+  * the first line brings the memories to a line's state; the second is measured
+  let tshs0 = tfirst + 3.0u
+  let tshs = tfirst + 3.49u
+  let tshr0 = tfirst + 5.4u
+  let tshr = tfirst + 5.89u
+  let tped0 = tfirst + 4.0u
+  let tped1 = tfirst + 5.8u
+  let trd0 = tfirst + 6.3u
+  let trd1 = tfirst + 7.45u
 
   let input = i(vpix) + i(vkeep)
   let mirror_out = i(vmirvss) - input
   let read = -i(v.xadc.viadc)
-  meas tran input_shs avg input from=3.0u to=3.49u
-  meas tran input_shr avg input from=5.4u to=5.89u
-  meas tran read_avg avg read from=6.3u to=7.45u
-  meas tran pin_avg avg i(vped) from=4.0u to=5.8u
-  meas tran cds_end_shs find v(cds) at=3.49u
-  meas tran cds_end_shr find v(cds) at=5.89u
-  meas tran mirror_shs avg mirror_out from=3.0u to=3.49u
+  meas tran input_shs avg input from=$&tshs0 to=$&tshs
+  meas tran input_shr avg input from=$&tshr0 to=$&tshr
+  meas tran read_avg avg read from=$&trd0 to=$&trd1
+  meas tran pin_avg avg i(vped) from=$&tped0 to=$&tped1
+  meas tran cds_end_shs find v(cds) at=$&tshs
+  meas tran cds_end_shr find v(cds) at=$&tshr
+  meas tran mirror_shs avg mirror_out from=$&tshs0 to=$&tshs
 
   let const.output[point] = read_avg
   let const.input_step[point] = input_shs - input_shr

@@ -6,7 +6,8 @@
 .include common/sources.inc
 
 * LINES
-* Mid gain reference (vref1 1.478 V), mid-scale light from line 2 on.
+* Mid gain reference (vref1 1.478 V), mid-scale light from line 2 on. An unmeasured dark line at
+* code 16, x1 comes first.
 *   line 1  dark,  code 16, x1
 *   line 2  mid,   code 16, x1
 *   line 3  mid,   code 0,  x1   (Vsd 56 mV)
@@ -16,15 +17,15 @@
 *   line 7  mid,   code 31, x2, taken at line 7's enable
 * Pins change in the power-down gap, except the change of line 6.
 .param tstart = 0.5u
+.param tfirst = {tstart + tline}
 .param vref1 = 1.478
-.param iph_mid = 208p
-.param trel = {tstart + 7.955u}
+.param trel = {tfirst + 7.955u}
 .param tgap = 60u
-.param t3 = {tstart + tline + tgap}
-.param t4 = {tstart + 2 * tline + tgap}
-.param t5 = {tstart + 3 * tline + tgap}
-.param t6 = {tstart + 4 * tline + tgap}
-.param t6in = {tstart + 5 * tline + 3.55u}
+.param t3 = {tfirst + tline + tgap}
+.param t4 = {tfirst + 2 * tline + tgap}
+.param t5 = {tfirst + 3 * tline + tgap}
+.param t6 = {tfirst + 4 * tline + tgap}
+.param t6in = {tfirst + 5 * tline + 3.55u}
 
 vrstn rst_n_s 0 pwl(0 0 0.2u 0 {0.2u + 1n} {vdd})
 rrstn rst_n_s rst_n 1k
@@ -49,7 +50,8 @@ xcol vdd 0 vref2 vref1 vrst pd ib_amp ib_dac ib_ped en rst_n gsel trim0 trim1 tr
 + rst shs shr rd iout column
 
 xpd pd 0 bench_photodiode
-iph pd 0 pwl(0 0 {trel} 0 {trel + 1n} {iph_mid})
+vlevel level 0 pwl(0 0 {trel} 0 {trel + 1n} 0.5)
+xlight pd level 0 bench_light
 xbamp ib_amp vdd 0 bench_bias
 xbdac ib_dac vdd 0 bench_bias
 xbped ib_ped vdd 0 bench_bias
@@ -57,9 +59,9 @@ xadc iout 0 bench_adc
 
 .ic v(pd)={vrst}
 
-.csparam tfirst = {tstart}
+.csparam tfirst = {tfirst}
 .csparam tstep = {tline}
-.csparam tstop = {tstart + 6 * tline + 8u}
+.csparam tstop = {tfirst + 6 * tline + 8u}
 
 .control
 save v(pd) i(v.xadc.viadc) v(vref2) v(xcol.xcore.sense) v(xcol.gsel_q)

@@ -5,13 +5,13 @@
 .include common/sources.inc
 
 * SETTINGS AND LIGHT
-* Lines 1 and 2: lowest gain (Vsd 25 mV, x1), dark then full scale. Lines 3 and 4: highest gain
-* (Vsd 120 mV, x2), dark then full scale. vref1 and gsel change in the power-down gap before
-* line 3, and the register takes gsel at line 3's enable.
+* Lines 1 to 3: lowest gain (Vsd 25 mV, x1), unmeasured dark, dark, full scale. Lines 4 to 6:
+* highest gain (Vsd 120 mV, x2), unmeasured dark, dark, full scale. vref1 and gsel change in the
+* power-down gap before line 4, and the register takes gsel at line 4's enable; line 4 lets the
+* second halves of the memories, parked at x1, reach a line's state before they are measured.
 .param tstart = 0.5u
-.param iph_full = 432p
 .param trel = {tstart + 7.955u}
-.param tswitch = {tstart + tline + 60u}
+.param tswitch = {tstart + 2 * tline + 60u}
 
 * supplies and references, vref1 stepped by the system between settings
 vsup vdd 0 {vdd}
@@ -37,9 +37,11 @@ rtrim0 0 trim0 1k
 xcol vdd 0 vref2 vref1 vrst pd ib_amp ib_dac ib_ped en rst_n gsel trim0 trim1 trim2 trim3 trim4
 + rst shs shr rd iout column
 
+* full-scale light for the signal samples of lines 3 and 6
 xpd pd 0 bench_photodiode
-iph pd 0 pwl(0 0 {trel} 0 {trel + 1n} {iph_full} {trel + tline} {iph_full} {trel + tline + 1n} 0
-+ {trel + 2 * tline} 0 {trel + 2 * tline + 1n} {iph_full})
+vlevel level 0 pwl(0 0 {trel + tline} 0 {trel + tline + 1n} 1 {trel + 2 * tline} 1
++ {trel + 2 * tline + 1n} 0 {trel + 4 * tline} 0 {trel + 4 * tline + 1n} 1)
+xlight pd level 0 bench_light
 xbamp ib_amp vdd 0 bench_bias
 xbdac ib_dac vdd 0 bench_bias
 xbped ib_ped vdd 0 bench_bias
@@ -49,16 +51,15 @@ xadc iout 0 bench_adc
 
 .csparam tfirst = {tstart}
 .csparam tstep = {tline}
-.csparam tstop = {tstart + 3 * tline + 8u}
+.csparam tstop = {tstart + 5 * tline + 8u}
 
 .control
 save v(pd) i(v.xadc.viadc) v(vref2) v(xcol.xcore.sense)
 tran 10n $&tstop
 let iout = -i(v.xadc.viadc)
 let vsd = v(vref2) - v(xcol.xcore.sense)
-let index = 0
-foreach line 1 2 3 4
-  let start = tfirst + index * tstep
+foreach line 2 3 5 6
+  let start = tfirst + ($line - 1) * tstep
   let tshs = start + 3.5e-6
   let tshr = start + 5.9e-6
   let trd0 = start + 6.3e-6
@@ -67,11 +68,10 @@ foreach line 1 2 3 4
   meas tran pd_shr_$line find v(pd) at=$&tshr
   meas tran iout_$line avg iout from=$&trd0 to=$&trd1
   meas tran vsd_$line find vsd at=$&tshs
-  let index = index + 1
 end
 * gain in uA/V: output change over the change of pd at the signal sample
-let gain_low = (iout_2 - iout_1) / (pd_shs_1 - pd_shs_2) * 1e6
-let gain_high = (iout_4 - iout_3) / (pd_shs_3 - pd_shs_4) * 1e6
+let gain_low = (iout_3 - iout_2) / (pd_shs_2 - pd_shs_3) * 1e6
+let gain_high = (iout_6 - iout_5) / (pd_shs_5 - pd_shs_6) * 1e6
 let ratio = gain_high / gain_low
 print gain_low gain_high ratio
 .endc

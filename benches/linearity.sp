@@ -7,28 +7,29 @@
 .include common/pins.inc
 
 * SETTING AND LIGHT
-* Mid gain (Vsd 72 mV, x1, code 16). Line 1 is dark from the start; the photocurrent of line n
-* starts at the release of the shutter reset of line n - 1, in nine steps to full scale.
+* Mid gain (Vsd 72 mV, x1, code 16). Line 1 is dark and unmeasured; lines 2 to 10 step from dark
+* to full scale in eighths. The light of line n starts at the release of the shutter reset of
+* line n - 1.
 .param tstart = 0.5u
 .param vref1 = 1.478
 .param code = 16
 .param gain2 = 0
-.param iph_step = 54p
 .param trel = {tstart + 7.955u}
 
 xcol vdd 0 vref2 vref1 vrst pd ib_amp ib_dac ib_ped en rst_n gsel trim0 trim1 trim2 trim3 trim4
 + rst shs shr rd iout column
 
 xpd pd 0 bench_photodiode
-iph pd 0 pwl(0 0 {trel} 0
-+ {trel + 1n} {1 * iph_step} {trel + tline} {1 * iph_step}
-+ {trel + tline + 1n} {2 * iph_step} {trel + 2 * tline} {2 * iph_step}
-+ {trel + 2 * tline + 1n} {3 * iph_step} {trel + 3 * tline} {3 * iph_step}
-+ {trel + 3 * tline + 1n} {4 * iph_step} {trel + 4 * tline} {4 * iph_step}
-+ {trel + 4 * tline + 1n} {5 * iph_step} {trel + 5 * tline} {5 * iph_step}
-+ {trel + 5 * tline + 1n} {6 * iph_step} {trel + 6 * tline} {6 * iph_step}
-+ {trel + 6 * tline + 1n} {7 * iph_step} {trel + 7 * tline} {7 * iph_step}
-+ {trel + 7 * tline + 1n} {8 * iph_step})
+vlevel level 0 pwl(0 0 {trel + tline} 0
++ {trel + tline + 1n} 0.125 {trel + 2 * tline} 0.125
++ {trel + 2 * tline + 1n} 0.25 {trel + 3 * tline} 0.25
++ {trel + 3 * tline + 1n} 0.375 {trel + 4 * tline} 0.375
++ {trel + 4 * tline + 1n} 0.5 {trel + 5 * tline} 0.5
++ {trel + 5 * tline + 1n} 0.625 {trel + 6 * tline} 0.625
++ {trel + 6 * tline + 1n} 0.75 {trel + 7 * tline} 0.75
++ {trel + 7 * tline + 1n} 0.875 {trel + 8 * tline} 0.875
++ {trel + 8 * tline + 1n} 1)
+xlight pd level 0 bench_light
 xbamp ib_amp vdd 0 bench_bias
 xbdac ib_dac vdd 0 bench_bias
 xbped ib_ped vdd 0 bench_bias
@@ -36,9 +37,9 @@ xadc iout 0 bench_adc
 
 .ic v(pd)={vrst}
 
-.csparam tfirst = {tstart}
+.csparam tfirst = {tstart + tline}
 .csparam tstep = {tline}
-.csparam tstop = {tstart + 8 * tline + 8u}
+.csparam tstop = {tstart + 9 * tline + 8u}
 
 .control
 save v(pd) i(v.xadc.viadc)

@@ -13,9 +13,9 @@
 * The leaves of column_analog are wired here, because its gate net cannot be broken from outside.
 * Code 16 (tap_n16 low) or code 0 (tap_n0 low), every other tap high.
 xpix pd rst vrst vref2 sense gate col 0 pixel
-xamp vdd 0 en ib_amp vref1t sense amp_out vsd_amp
+xamp vdd 0 en shs ib_amp vref1t sense amp_out vsd_amp
 xmir col cds gsel_q vdd 0 mirror
-xmem vdd 0 en shs shr rd ib_ped cds iout cds_memory
+xmem vdd 0 en shs shr rd gsel_q ib_ped cds iout cds_memory
 xdac vdd 0 en ib_dac vref1 vref1t
 + tap0 taph taph taph taph taph taph taph taph taph taph taph taph taph taph taph
 + tap16 taph taph taph taph taph taph taph taph taph taph taph taph taph taph taph trim_dac
@@ -61,6 +61,12 @@ vgsel gsel_q 0 {gain_select * vdd}
 vtaph taph 0 {vdd}
 vtap0 tap0 0 {code == 0 ? 0 : vdd}
 vtap16 tap16 0 {code == 16 ? 0 : vdd}
+
+* DC HOLDS OF THE SAMPLED BIAS LINES
+* In a line the amplifier's bias lines are sampled when shs rises and held; here shs is a level,
+* so 1 Gohm from each diode holds the line at its sampled value.
+rholdn xamp.nbias xamp.nbiash 1g
+rholdp xamp.pbias xamp.pbiash 1g
 
 .control
 let worst_pm = 1000

@@ -6,7 +6,8 @@
 
 * This is an estimate. ngspice has no periodic noise analysis, so the clocked column is replaced by
 * three DC operating points (signal sample, reset sample, read) with the clocks held as levels, and
-* eupax.noise_post combines their spectra. The @m probes for gm and Cgg need the schematic netlist.
+* eupax.noise_post combines their spectra. gm and C of the memories come from node voltages and
+* the ADC current, so the bench runs on extracted netlists too.
 
 * SETTING
 * Vsd 120 mV, x2, code 16 (tap_n16 low, every other tap high)
@@ -45,19 +46,33 @@ xpd pd 0 bench_photodiode
 xadc iout 0 bench_adc
 
 * HOLDS
-* pd and the two memory gates float in the line, so each gets a DC path of 1 Gohm from a source
-* that the control block sets to the level it must hold. Their noise is a bench artefact and is
-* left out of every sum, as is that of the ADC's 100 ohm and the photodiode's shot noise, which
-* on this hold would be set by the 1 Gohm.
+* pd and the memory gates (both halves of each memory sample at x2) float in the line, so each
+* gets a DC path of 1 Gohm from a source that the control block sets to the level it must hold.
+* Their noise is a bench artefact and is left out of every sum, as is that of the ADC's 100 ohm
+* and the photodiode's shot noise, which on this hold would be set by the 1 Gohm.
 vpdhold pdhold 0 0.65
 rpdhold pdhold pd 1g
 vsighold sighold 0 1
 rsighold sighold xcol.xmem.siggate 1g
+rsigholdb sighold xcol.xmem.siggateb 1g
 vouthold outhold 0 0.6
 routhold outhold xcol.xmem.outgate 1g
+routholdb outhold xcol.xmem.outgateb 1g
 
 * KLU breaks .noise
 .options sparse
+
+* DC HOLDS OF THE SAMPLED BIAS LINES
+* In a line the amplifier's bias lines are sampled when shs rises and held; here shs is a level,
+* so 1 Gohm from each diode holds the line at its sampled value. The held lines' noise is a
+* constant of the line, which CDS removes, so these holds are left out of the sums too.
+rholdn xcol.xamp.nbias xcol.xamp.nbiash 1g
+rholdp xcol.xamp.pbias xcol.xamp.pbiash 1g
+
+* The latch that holds them is set from shs rising until en falls, so it is held set through the
+* reset sample and the read too.
+vlatch latchset 0 {vdd}
+rlatch latchset xcol.xamp.hold 10k
 
 .control
 set wr_vecnames
@@ -82,13 +97,16 @@ let cap_sig_pf = 0
 let cap_out_pf = 0
 let vsd_shs_mv = 0
 let vsd_shr_mv = 0
-let isig_ua = 0
-let iout_ua = 0
 let pd_step = 0
 let pd_shs = 0
 let iread_ua = 0
 let sig_error_mv = 0
 let out_error_mv = 0
+let out_gate_step = 0
+let step_set = 0
+let bias_error_mv = 0
+let bias_low = 0
+let hold_ohm = @rsighold[resistance]
 let adc_ohm = @r.xadc.radc[resistance]
 echo "adc_ohm = $&adc_ohm"
 
@@ -124,17 +142,22 @@ foreach pd_level 0.65 0.15
   destroy all
   let gain_us = 2e6 * abs(ipix_low - ipix_high) / 0.02
 
-  * The post replaces each storage device's own noise at its sampling point by kT/C, with C the
-  * MIM capacitors on the gate plus the device's Cgg.
   alter @vpdhold[dc] = $&pd_set
   op
   let sig_gate = v(xcol.xmem.siggate)
-  let gm_sig_us = 1e6 * @m.xcol.xmem.xsigstore.msky130_fd_pr__pfet_01v8_lvt[gm]
-  let isig_ua = 1e6 * @m.xcol.xmem.xsigstore.msky130_fd_pr__pfet_01v8_lvt[id]
-  let cap_sig_pf = 1e12 * (@c.xcol.xmem.xsigcap0.c1[capacitance] + @c.xcol.xmem.xsigcap1.c1[capacitance] + @c.xcol.xmem.xsigcap2.c1[capacitance] + @c.xcol.xmem.xsigcap3.c1[capacitance] + @m.xcol.xmem.xsigstore.msky130_fd_pr__pfet_01v8_lvt[cgg])
   let vsd_shs_mv = 1000 * (v(vref2) - v(xcol.sense))
   let pd_shs = v(pd)
+  let bias_error_mv = 1000 * abs(v(xcol.xamp.nbiash) - v(xcol.xamp.nbias))
+  let bias_low = v(xcol.xamp.nbias)
   destroy all
+  if bias_error_mv > 10
+    echo "error: the held bias line is off its diode by $&bias_error_mv mV"
+    quit 1
+  end
+  if bias_low < 0.3
+    echo "error: the amplifier's bias line is at $&bias_low V"
+    quit 1
+  end
 
   * two runs, so the cosine of the weighting is sampled finely above 100 kHz
   noise v(xcol.xmem.siggate) vref1s dec 20 1 100k 1
@@ -159,11 +182,18 @@ foreach pd_level 0.65 0.15
   alter @vsighold[dc] = $&hold_set
   op
   let out_gate = v(xcol.xmem.outgate)
-  let gm_out_us = 1e6 * @m.xcol.xmem.xoutstore.msky130_fd_pr__nfet_01v8[gm]
-  let iout_ua = 1e6 * @m.xcol.xmem.xoutstore.msky130_fd_pr__nfet_01v8[id]
-  let cap_out_pf = 1e12 * (@c.xcol.xmem.xoutcap0.c1[capacitance] + @c.xcol.xmem.xoutcap1.c1[capacitance] + @c.xcol.xmem.xoutcap2.c1[capacitance] + @m.xcol.xmem.xoutstore.msky130_fd_pr__nfet_01v8[cgg])
   let vsd_shr_mv = 1000 * (v(vref2) - v(xcol.sense))
   let sig_error_mv = 1000 * (v(xcol.xmem.siggate) - sig_gate)
+  destroy all
+
+  * the output gate for a signal gate 1 mV lower, for the signal memory's gm further down
+  let step_set = hold_set - 1m
+  alter @vsighold[dc] = $&step_set
+  op
+  let out_gate_step = v(xcol.xmem.outgate)
+  destroy all
+  alter @vsighold[dc] = $&hold_set
+  op
   destroy all
 
   noise v(xcol.xmem.outgate) vref1s dec 20 1 100k 1
@@ -190,6 +220,33 @@ foreach pd_level 0.65 0.15
   let out_error_mv = 1000 * (v(xcol.xmem.outgate) - out_gate)
   destroy all
 
+  * Each memory's transconductance is its read current's change for a held gate 1 mV off: the
+  * output gate directly, the signal gate through the output memory that samples its current.
+  * The storage capacitance is that of the held gates at 1 kHz, each fed through its 1 Gohm.
+  let step_set = hold_set + 1m
+  alter @vouthold[dc] = $&step_set
+  op
+  let gm_out_us = 1e3 * (-1e6 * i(v.xadc.viadc) - iread_ua)
+  destroy all
+  let step_set = hold_set + out_gate_step - out_gate
+  alter @vouthold[dc] = $&step_set
+  op
+  let gm_sig_us = 1e3 * (-1e6 * i(v.xadc.viadc) - iread_ua)
+  destroy all
+  alter @vouthold[dc] = $&hold_set
+  alter @vsighold[acmag] = 1
+  alter @vouthold[acmag] = 1
+  alter @vref1s[acmag] = 0
+  ac lin 1 1k 1k
+  let cap_sig_pf = 1e12 / (2 * pi * 1e3 * hold_ohm) * (1 / abs(v(xcol.xmem.siggate)) + 1 / abs(v(xcol.xmem.siggateb)))
+  let cap_out_pf = 1e12 / (2 * pi * 1e3 * hold_ohm) * (1 / abs(v(xcol.xmem.outgate)) + 1 / abs(v(xcol.xmem.outgateb)))
+  destroy all
+  alter @vsighold[acmag] = 0
+  alter @vouthold[acmag] = 0
+  alter @vref1s[acmag] = 1
+  op
+  destroy all
+
   noise v(iout) vref1s dec 20 1 10meg 1
   setplot noise1
   wrdata noise_{$light}_rd.txt all
@@ -200,10 +257,8 @@ foreach pd_level 0.65 0.15
   echo "vsd_shs_mv_{$light} = $&vsd_shs_mv"
   echo "vsd_shr_mv_{$light} = $&vsd_shr_mv"
   echo "gain_us_{$light} = $&gain_us"
-  echo "isig_ua_{$light} = $&isig_ua"
   echo "gm_sig_us_{$light} = $&gm_sig_us"
   echo "cap_sig_pf_{$light} = $&cap_sig_pf"
-  echo "iout_ua_{$light} = $&iout_ua"
   echo "gm_out_us_{$light} = $&gm_out_us"
   echo "cap_out_pf_{$light} = $&cap_out_pf"
   echo "iread_ua_{$light} = $&iread_ua"

@@ -7,17 +7,19 @@
 .include common/pins.inc
 
 * SETTING AND LIGHT
-* Highest gain (Vsd 120 mV, x2, code 16). pd starts where full-scale light leaves it at shs.
+* Highest gain (Vsd 120 mV, x2, code 16), full-scale light throughout. The second line is
+* measured, so it starts from a line's state rather than the power-up operating point.
 .param tstart = 0.5u
 .param vref1 = 1.43
 .param code = 16
 .param gain2 = 1
-.param iph_full = 432p
 
 xcol vdd 0 vref2 vref1 vrst pd ib_amp ib_dac ib_ped en rst_n gsel trim0 trim1 trim2 trim3 trim4
 + rst shs shr rd iout column
 
-xpd pd 0 bench_photodiode iph={iph_full}
+xpd pd 0 bench_photodiode
+vlevel level 0 1
+xlight pd level 0 bench_light
 xbamp ib_amp vdd 0 bench_bias
 xbdac ib_dac vdd 0 bench_bias
 xbped ib_ped vdd 0 bench_bias
@@ -25,8 +27,8 @@ xadc iout 0 bench_adc
 
 .ic v(pd)=0.165
 
-.csparam tfrom = {tstart}
-.csparam tto = {tstart + tline}
+.csparam tfrom = {tstart + tline}
+.csparam tto = {tstart + 2 * tline}
 
 .control
 save v(vdd) v(vref2_s) v(vref1_s) v(vrst_s) v(xadc.adc) i(vsup) i(vref2s) i(vref1s) i(vrsts) i(v.xadc.viadc) v(pd)
@@ -46,7 +48,8 @@ let load_uw = eload / (tto - tfrom) * 1e6
 let twin = tfrom + 8e-6
 meas tran iwindow avg i(vsup) from=$&tfrom to=$&twin
 let window_current_ua = -iwindow * 1e6
-meas tran pd_shs find v(pd) at=4e-6
+let tshs = tfrom + 3.5e-6
+meas tran pd_shs find v(pd) at=$&tshs
 print average_uw supply_uw reference_uw load_uw window_current_ua
 .endc
 .end

@@ -1,24 +1,38 @@
 * startup: the self-biased cascode mirror after a 117 us power-down, dark, lowest gain, code 0
 
-.include ../cells/column.spice
 .include common/line.inc
 .include common/supplies.inc
 .include common/sources.inc
-.include common/pins.inc
 
 * SETTING
 * Lowest gain (Vsd 25 mV, x1) and code 0, so Vsd is 9 mV and Msel carries little more than the
 * keep-alive current. Two lines: the second starts after the 117 us power-down of a real line.
-* shs rises with en here, so the mirror works into the tracking signal memory from the start,
-* which is its load in a line; before 1.6 us the output node is otherwise not held.
+* shs rises at 1.6 us as in a line; before it the mirror works into the memory's park clamp.
 .param tstart = 0.5u
 .param vref1 = 1.525
-.param code = 0
-.param gain2 = 0
-.param tshs = 1n
 
-xcol vdd 0 vref2 vref1 vrst pd ib_amp ib_dac ib_ped en rst_n gsel trim0 trim1 trim2 trim3 trim4
-+ rst shs shr rd iout column
+* COLUMN UNDER TEST
+* The leaves of column_analog are wired here, so that a 0 V source between the mirror and the
+* memory carries the mirror's output; tap_n0 low, every other tap high.
+xpix pd rst vrst vref2 sense gate col 0 pixel
+xamp vdd 0 en shs ib_amp vref1t sense gate vsd_amp
+xmir col mirout gsel_q vdd 0 mirror
+vmirout mirout cds 0
+xmem vdd 0 en shs shr rd gsel_q ib_ped cds iout cds_memory
+xdac vdd 0 en ib_dac vref1 vref1t
++ tapl taph taph taph taph taph taph taph taph taph taph taph taph taph taph taph
++ taph taph taph taph taph taph taph taph taph taph taph taph taph taph taph taph trim_dac
+vgsel gsel_q 0 0
+vtaph taph 0 {vdd}
+vtapl tapl 0 0
+
+* estimated wire loads, the same as in column_analog
+cw_sense sense 0 5f
+cw_gate gate 0 10f
+cw_col col 0 20f
+cw_cds cds 0 10f
+cw_vref1t vref1t 0 15f
+cw_pd pd 0 2f
 
 xpd pd 0 bench_photodiode
 xbamp ib_amp vdd 0 bench_bias
@@ -28,14 +42,18 @@ xadc iout 0 bench_adc
 
 .ic v(pd)={vrst}
 
+* Gear integration, because the trapezoidal rule makes the probe's current alternate from step to
+* step while the node voltages stay smooth.
+.options method=gear
+
 .csparam ten = {tstart + tline}
 .csparam tend = {tstart + tline + 3.5u}
 
 .control
-* The x1 output cascode's drain current is the mirror's output; the probe needs the schematic.
-save @m.xcol.xcore.xmir.xmc1.msky130_fd_pr__nfet_01v8[id] v(vref2) v(xcol.xcore.sense)
+save i(vmirout) v(vref2) v(sense)
 tran 10n $&tend
-let iout_mirror = @m.xcol.xcore.xmir.xmc1.msky130_fd_pr__nfet_01v8[id]
+* the mirror sinks its output from the memory, through vmirout
+let iout_mirror = -i(vmirout)
 let tfinal = ten + 1.55e-6
 meas tran final find iout_mirror at=$&tfinal
 
@@ -52,7 +70,7 @@ if final > 100e-9
   end
 end
 let final_ua = final * 1e6
-let vsd = v(vref2) - v(xcol.xcore.sense)
+let vsd = v(vref2) - v(sense)
 meas tran vsd_mv_final find vsd at=$&tfinal
 let vsd_mv = vsd_mv_final * 1000
 print final_ua vsd_mv settle_us

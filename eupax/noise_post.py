@@ -19,12 +19,16 @@ HIGH = 10e6
 LIGHTS = ("dark", "full")
 TOTALS = ("inoise_spectrum", "onoise_spectrum")
 
-# Bench artefacts: the holds of the floating nodes, the ADC's 100 ohm and the photodiode. The diode's
-# dark-current shot noise is no read noise, and on a DC hold its level is set by the hold resistor.
-ARTEFACTS = ("rpdhold", "rsighold", "routhold", "xadc.radc", "xpd")
+# Bench artefacts: the holds of the floating nodes and of the sampled bias lines, the latch that
+# holds those lines, the ADC's 100 ohm and the photodiode. The diode's dark-current shot noise is
+# no read noise, and on a DC hold its level is set by the hold resistor.
+ARTEFACTS = ("rpdhold", "rsighold", "rsigholdb", "routhold", "routholdb", "rholdn", "rholdp",
+             "rlatch", "xadc.radc", "xpd")
 
-# the device that samples its own gate at each point; its kT/C stands in for its noise there
-SAMPLING = {"shs": "xcol.xmem.xsigstore", "shr": "xcol.xmem.xoutstore"}
+# the devices that sample their own gates at each point (both halves at x2); their kT/C stands in
+# for their noise there
+SAMPLING = {"shs": ("xcol.xmem.xsigstore", "xcol.xmem.xsigstoreb"),
+            "shr": ("xcol.xmem.xoutstore", "xcol.xmem.xoutstoreb")}
 
 # CONTRIBUTIONS
 # A device belongs to the group of the longest prefix that matches its path, or else to "other".
@@ -167,8 +171,8 @@ def light_noise(folder, values, light, temperature, interval):
         raise ValueError(f"gain, gm and the ADC resistance at {light} must be positive")
 
     # SOURCES AT EACH POINT
-    signal = generators(signal_run, gm_signal, ARTEFACTS + (SAMPLING["shs"],))
-    reset = generators(reset_run, gm_output, ARTEFACTS + (SAMPLING["shr"],))
+    signal = generators(signal_run, gm_signal, ARTEFACTS + SAMPLING["shs"])
+    reset = generators(reset_run, gm_output, ARTEFACTS + SAMPLING["shr"])
     read = generators(read_run, 1 / values["adc_ohm"], ARTEFACTS)
 
     # CDS AND SAMPLED kT/C

@@ -7,14 +7,15 @@ from pathlib import Path
 
 from . import figures
 
-# Each gain comes from two flat-field levels, one single-line transient each, on the analog column
-# with the logic's outputs held at the code's levels: the co-simulated logic does not survive a
-# reset between transients. The code is searched on transistors until the model exists.
+# Each gain comes from two flat-field levels in one transient of three lines (an unmeasured line,
+# then one line at each level), on the analog column with the logic's outputs held at the code's
+# levels: the co-simulated logic does not survive a reset between transients. The code is searched
+# on transistors until the model exists.
 
 ROOT = Path(__file__).resolve().parent.parent
 SEARCH_TEMP = 27.0
 SEARCH_VDD = 1.8
-LEVELS = (0.55, 0.25)
+LEVELS = (0.2, 0.8)  # flat fields, in parts of full-scale light
 CODES = range(32)
 CENTRE = 16
 SEARCH_STEPS = 3
@@ -73,7 +74,8 @@ def deck(header, netlist, conditions, code, vref1, vref2, vrst):
         f".param vref2 = {vref2}",
         f".param vrst = {vrst}",
         f".param vref1 = {vref1}",
-        f".param pdlevel = {LEVELS[0]}",
+        ".param tstart = 0.5u",
+        ".param trel = {tstart + 7.955u}",
         # The header switches mismatch on for a sample; the reference column has none.
         *([] if conditions.mismatch else [".param MC_MM_SWITCH = 0"]),
         "vsup vdd 0 {vdd}",
@@ -88,22 +90,28 @@ def deck(header, netlist, conditions, code, vref1, vref2, vrst):
         "xcol vdd 0 vref2 vref1 vrst pd ib_amp ib_dac ib_ped en gsel_q "
         + " ".join(f"tap_n{index}" for index in CODES) + " rst shs shr rd iout column_analog",
         "xpd pd 0 bench_photodiode",
+        f"vlevel level 0 pwl(0 {LEVELS[0]} {{trel + tline}} {LEVELS[0]} {{trel + tline + 1n}} {LEVELS[1]})",
+        "xlight pd level 0 bench_light",
         "xbamp ib_amp vdd 0 bench_bias",
         "xbdac ib_dac vdd 0 bench_bias",
         "xbped ib_ped vdd 0 bench_bias",
         "xadc iout 0 bench_adc",
-        ".ic v(pd)={pdlevel}",
+        ".ic v(pd)={vrst}",
+        ".csparam tfirst = {tstart + tline}",
+        ".csparam tstep = {tline}",
+        ".csparam tstop = {tstart + 2 * tline + 8u}",
         ".control",
         "save v(pd) i(v.xadc.viadc)",
+        "tran 10n $&tstop",
+        "let iout = -i(v.xadc.viadc)",
     ]
-    for index, level in enumerate(LEVELS, 1):
+    for index in (1, 2):
         lines += [
-            f"alterparam pdlevel = {level}",
-            "reset",
-            "tran 10n 7.5u",
-            "let iout = -i(v.xadc.viadc)",
-            f"meas tran pd_shs_{index} find v(pd) at=3.5u",
-            f"meas tran iout_{index} avg iout from=6.3u to=7.4u",
+            f"let tshs = tfirst + {index - 1} * tstep + 3.5u",
+            f"let trd0 = tfirst + {index - 1} * tstep + 6.3u",
+            f"let trd1 = tfirst + {index - 1} * tstep + 7.4u",
+            f"meas tran pd_shs_{index} find v(pd) at=$&tshs",
+            f"meas tran iout_{index} avg iout from=$&trd0 to=$&trd1",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)

@@ -24,9 +24,13 @@ MTR = "onoise.m.xcol.xpix.xmtr.msky130_fd_pr__pfet_01v8_lvt.id"
 AMP = "onoise.m.xcol.xamp.xmin1.msky130_fd_pr__nfet_01v8.1overf"
 KEEP = "onoise.m.xcol.xamp.xmkeep.msky130_fd_pr__pfet_01v8_lvt.id"
 SIGSTORE = "onoise.m.xcol.xmem.xsigstore.msky130_fd_pr__pfet_01v8_lvt.id"
-OUTSTORE = "onoise.m.xcol.xmem.xoutstore.msky130_fd_pr__nfet_01v8.id"
-ARTEFACTS = ("onoise_rpdhold_thermal", "onoise_rsighold_thermal", "onoise_routhold_thermal",
-             "onoise_r.xadc.radc_thermal", "onoise_d.xpd.xd.dsky130_fd_pr__diode_pw2nd_05v5_id")
+SIGSTOREB = "onoise.m.xcol.xmem.xsigstoreb.msky130_fd_pr__pfet_01v8_lvt.id"
+OUTSTORE = "onoise.m.xcol.xmem.xoutstore.msky130_fd_pr__nfet_01v8_lvt.id"
+OUTSTOREB = "onoise.m.xcol.xmem.xoutstoreb.msky130_fd_pr__nfet_01v8_lvt.id"
+ARTEFACTS = ("onoise_rpdhold_thermal", "onoise_rsighold_thermal", "onoise_rsigholdb_thermal",
+             "onoise_routhold_thermal", "onoise_routholdb_thermal", "onoise_rholdn_thermal",
+             "onoise_rholdp_thermal", "onoise_rlatch_thermal", "onoise_r.xadc.radc_thermal",
+             "onoise_d.xpd.xd.dsky130_fd_pr__diode_pw2nd_05v5_id")
 
 # current PSDs of the sources, A^2/Hz
 S_MTR = 1.25e-24  # white, equal at both samples
@@ -64,7 +68,9 @@ def sample_densities(frequency, point, scale):
                  AMP: numpy.sqrt(flicker * K_AMP / frequency) * scale / gm,
                  KEEP: numpy.full_like(frequency, math.sqrt(S_KEEP if point == "shs" else 0)) * scale / gm,
                  SIGSTORE: loud if point == "shs" else numpy.full_like(frequency, math.sqrt(S_LIVE)) * scale / gm,
-                 OUTSTORE: loud if point == "shr" else numpy.zeros_like(frequency)}
+                 SIGSTOREB: loud if point == "shs" else numpy.zeros_like(frequency),
+                 OUTSTORE: loud if point == "shr" else numpy.zeros_like(frequency),
+                 OUTSTOREB: loud if point == "shr" else numpy.zeros_like(frequency)}
     return densities | {name: loud for name in ARTEFACTS}
 
 
@@ -190,6 +196,15 @@ def test_renamed_hold_fails(tmp_path):
     write_run(tmp_path)
     path = tmp_path / "noise_full_shs_low.txt"
     path.write_text(path.read_text().replace("rsighold", "rholdsig"))
+    with pytest.raises(ValueError):
+        noise_post.read_noise(tmp_path, TEMPERATURE)
+
+
+def test_missing_sampling_half_fails(tmp_path):
+    # At x2 both halves of a memory sample; a run without the second one cannot be judged.
+    write_run(tmp_path)
+    path = tmp_path / "noise_full_shr_high.txt"
+    path.write_text(path.read_text().replace("xoutstoreb", "xoutstorex"))
     with pytest.raises(ValueError):
         noise_post.read_noise(tmp_path, TEMPERATURE)
 

@@ -25,3 +25,22 @@ cadc iout vss 1p
 radc iout adc 100
 viadc adc vss 0.9
 .ends bench_adc
+
+* light
+* Photocurrent into pd of level (a node in V, 1 V for full scale) times full-scale light. Full
+* scale is the light that discharges this corner's photodiode by 0.5 V over the 120.55 us of
+* integration, so every corner sees the specified swing: a replica of the photodiode, with 6 fF
+* for Mtr's gate, Mrst's junction and the wire, is swept over the swing in the first 0.25 us, and
+* the charge it takes is integrated in that window only (the diode's leakage at 85 C would
+* otherwise swamp it) and held on an ideal 1 pF.
+.subckt bench_light pd level vss
+vsweep sweep vss pwl(0 0.65 50n 0.65 250n 0.15)
+vprobe sweep replica 0
+xreplica replica vss bench_photodiode
+creplica replica vss 6f
+vwindow window vss pwl(0 0 40n 0 41n 1 280n 1 281n 0)
+bcharge charge vss i = i(vprobe) * v(window)
+ccharge charge vss 1p
+rcharge charge vss 1t
+bphoto pd vss i = v(level) * v(charge) * 1p / 120.55u
+.ends bench_light

@@ -4,9 +4,11 @@ SIGNOFF ?= signoff
 CONFIG := signoff/eupax.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := pixel amp_op loop settle startup cds_memory trim_dac column_trim gain linearity noise power trim
+BENCHES := pixel amp_op loop settle startup cds_memory trim_dac column_trim gain linearity noise power trim lag first_line
+CROSSINGS := ss_cold_rclow,ff_hot_lowv,fs_hot_lowv,sf_cold,fs_cold,ff_hot_rchigh
+CROSSING_BENCHES := pixel amp_op loop settle startup cds_memory trim_dac lag noise linearity
 
-.PHONY: all deps rtl tables column test pytest signoff pixel-regular plots clean $(BENCHES)
+.PHONY: all deps rtl tables column test pytest signoff crossings pixel-regular plots clean $(BENCHES)
 
 all: rtl
 
@@ -42,6 +44,13 @@ signoff: rtl
 	done; \
 	$(PYTHON) -m eupax.trim_spread build/signoff/eupax/spec/trim --samples 20 || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# CROSSINGS (outside CI)
+# Each block's shortest bench at the six crossings of the specification's ranges, and the table
+# doc/crossings.rst made from the run.
+crossings: deps rtl
+	$(SIGNOFF) sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
+	$(PYTHON) -m eupax.crossings build/crossings/spec doc/crossings.rst
 
 # ONE BENCH AT ONE CORNER
 $(BENCHES): deps rtl

@@ -93,7 +93,7 @@ Column benches
 - At ss the step control stalled (timestep too small) where rst falls as rd rises, at 6.0 us into a
   line, and at the floating photodiode; it was seen in the linearity, CDS memory and trim benches.
   Shifting rd by 50 ns cleared it, so it is numerical. Fix: ``reltol=1e-4 chgtol=1e-16`` for every
-  simulation (``[spice]`` in ``signoff/eupax.toml``); gear integration alone did not clear every case.
+  simulation (``[spice]`` in ``signoff/parts/benches.toml``); gear integration alone did not clear every case.
 - The co-simulated logic does not survive ``reset`` between transients in one ngspice run: after the
   second ``tran`` two tap selects read low at once. Benches with the logic run all their lines in one
   transient, and the trim search, which needs many runs, holds the logic's outputs at the code's
@@ -101,3 +101,64 @@ Column benches
 - The dark line of a gain check at x1 against bright lines at x2 reads 3.9% high, because the dark
   line's own small signal (pd 18 mV below vrst after en's edge) is scaled by the other k. The
   ``column_trim`` measure takes the pedestal from the dark and reference lines, which share a setting.
+
+Corners and noise rework
+------------------------
+
+All figures in this section are from the schematic, from ``signoff sim`` runs of single benches
+on working copies while the design was changed; the runs that back the final figures are named in
+the README and in ``doc/crossings.rst``.
+
+- Nonlinearity at ss_cold read 2.57% of full scale once the line benches ran a leading line. Cause:
+  the long-channel Mtr (W 2.8 um, L 2.8 um) alone gives 2.6% at ss_cold, because its slope falls
+  toward dark. Fix: W 0.5 um, L 0.5 um, where velocity saturation at the bright end balances the
+  droop; 0.6 to 1.9% alone over the corners and crossings (worst at fs, -20 C), 0.4 to 1.8% for the
+  column (bench ``linearity``).
+- With that Mtr the pd node lost half its capacitance (the gate was about 50 fF of 100 fF), so the
+  benches' fixed photocurrents drove pd below 0 V and the line benches stopped with "timestep too
+  small" at rst. Fix: the bench light source scales full scale to a 0.5 V swing of the corner's own
+  photodiode (``bench_light``); the photodiode's capacitance differs by 1.4 between corners.
+- Read noise reached 1185 uV rms at ff_hot with the short Mtr (999 uV before), every term a few
+  hundred uV and most of it above 300 kHz. The fixes, in the order they were found to matter:
+  doubling the memories' capacitance at x2 (1185 to 961 uV), sampling the amplifier's bias lines at
+  shs (a further 100 uV), and twice the input-pair current with a short, wide pair (to 705 uV).
+- Doubling the memories' capacitance in every setting left 1.1% of a full-scale line in the next
+  dark line at lowest gain, ss_cold (0.005% before), because the memories at 0.6 to 1.6 uA settle
+  slowly. Switching extra capacitors onto the held gates at x2 failed three ways: a tie-off device
+  at L 0.15 leaked 0.2 nA onto the gate at 85 C; bottom plates left floating at x1 pumped charge
+  when coupled below vss or above vdd (11% error at ff_hot); an nfet-only switch was too resistive
+  at the x2 gate level at ss_cold (3 to 12% error). Fix: each memory as two halves, the second
+  sampling from cds only at x2; lag is under 0.08% at every setting.
+- Loads at gm/ID 8 in the amplifier, for less noise, took the input pair to -43 mV of headroom at
+  sf, -20 C, 1.71 V (vref1t 1.541 V). Fix: an input pair at L 0.5, whose higher threshold buys the
+  headroom, with loads at gm/ID 13; 60 mV at sf -20 C.
+- A drive at a quarter of its first width with the Miller capacitor doubled made the loop
+  unstable (phase margin -34 degrees at ff_hot): the nulling zero and the second pole had moved.
+  Fix: the drive at the loads' current density and 70 uS.
+- The parking devices of the held bias lines (L 0.15) leaked about 0.1 nA at 85 C into a 1 Gohm
+  bench hold and starved the keep-alive current to 0.22 uA; in a line the same leak droops the held
+  line. Fix: L 2 parks, pA leaks.
+- Bias mirrors at L 8 (lower gm/ID for less noise) slowed the bias lines so that Vsd settled in
+  1.52 us at ss_cold. Fix: L 4.
+- Degenerating the output memory (20 kohm) raised the read-phase noise, because the read cascode's
+  gate noise then reached iout, and lifted the CDS node in shr above what the signal memory can
+  source at 1.71 V. A capacitor on the output storage drain, to filter the read, did the same
+  (1645 uV). Both dropped; the output storage became lvt instead, which lowers the CDS node in shr
+  by about 0.1 V.
+- Memory error at fs, 85 C, 1.71 V reached 1.7% at x1 full scale: the split halves carry the x1
+  current in half the width, and the CDS node's swing between shs and shr met the mirror's output
+  conductance. Longer mirror cascodes fixed it but slowed the mirror start-up past 1 us; signal
+  halves of W 14 um (0.86%) were kept.
+- The power bench measured its first line from the power-up state: 3.65 uW at tt for the first cut,
+  and 4.76 uW for the reworked column once a settled line was measured. Parking the signal memory
+  before shs saved 0.33 uW but left the mirror's output without a load until shs, so its start-up
+  could not settle after enable. Fix: the signal memory is parked during rd, when its current is not
+  used; 4.41 uW.
+- In the DC benches the amplifier's hold latch is bistable with shs low, and the noise bench's reset
+  and read points picked the wrong state. Those points now hold the latch set through 10 kohm, as it
+  is in a line, and the bench fails if the held bias line is off its diode.
+- The start-up bench's probe current alternated between 0.84 and 1.08 uA from step to step, so the
+  1% settling was never reached. Fix: gear integration in that bench.
+- The pixel bench held Msel off with its gate at its source; at 85 C the lvt Msel then leaks into
+  the current that the nonlinearity is measured from. Fix: the gate 0.3 V above the source.
+

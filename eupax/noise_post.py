@@ -25,29 +25,17 @@ TOTALS = ("inoise_spectrum", "onoise_spectrum")
 ARTEFACTS = ("rpdhold", "rsighold", "rsigholdb", "routhold", "routholdb", "rholdn", "rholdp",
              "rlatch", "xadc.radc", "xpd")
 
-# the devices that sample their own gates at each point (both halves at x2); their kT/C stands in
-# for their noise there
-SAMPLING = {"shs": ("xcol.xmem.xsigstore", "xcol.xmem.xsigstoreb"),
-            "shr": ("xcol.xmem.xoutstore", "xcol.xmem.xoutstoreb")}
-
 # CONTRIBUTIONS
-# A device belongs to the group of the longest prefix that matches its path, or else to "other".
-GROUPS = {
-    "xcol.xpix.xmtr": "mtr",
-    "xcol.xamp": "loop",
-    "xcol.xdac": "loop",
-    "rref1": "loop",
-    "rref2": "loop",
-    "xbamp": "loop",
-    "xbdac": "loop",
-    "xcol.xmir": "mirror",
-    "xcol.xpix.xmsel": "mirror",
-    "xcol.xamp.xmkeep": "mirror",
-    "xcol.xamp.xmpdiode": "mirror",
-    "xcol.xamp.xmpbias": "mirror",
-    "xcol.xmem": "memory",
-    "xbped": "memory",
-}
+# Devices are told apart by the nets they sit on in the run's own netlist (cells.spice), because
+# extraction renames them. The column's instances and the subcircuits they are:
+COLUMN = {"xpix": "pixel", "xamp": "vsd_amp", "xmir": "mirror", "xmem": "cds_memory", "xdac": "trim_dac"}
+
+# the gate nets of the devices that sample their own gates at each point (both halves at x2); their
+# kT/C stands in for their noise there
+SAMPLING = {"shs": ("siggate", "siggateb"), "shr": ("outgate", "outgateb")}
+
+# groups of the bench's own sources
+BENCH_GROUPS = {"rref1": "loop", "rref2": "loop", "xbamp": "loop", "xbdac": "loop", "xbped": "memory"}
 ORDER = ("mtr", "loop", "mirror", "memory", "other")
 
 
@@ -120,14 +108,78 @@ def matches(path, prefix):
     return path == prefix or path.startswith(prefix + ".")
 
 
-def group(path):
-    found = [prefix for prefix in GROUPS if matches(path, prefix)]
-    return GROUPS[max(found, key=len)] if found else "other"
+def read_cells(path):
+    """{subcircuit: {device: [nets]}} of a SPICE netlist; each device's nets in the order given,
+    a MOS's as drain, gate, source, bulk. Only instance lines (x...) are kept."""
+    path = Path(path)
+    if not path.exists():
+        raise figures.MissingFigure(f"{path} is missing")
+    cells, current = {}, None
+    lines = []
+    for line in path.read_text(errors="replace").split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = cells.setdefault(words[1].lower(), {})
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            nets = [word.lower() for word in words[1:] if "=" not in word]
+            current[keyword] = nets[:-1]
+    for subcircuit in COLUMN.values():
+        if subcircuit not in cells:
+            raise ValueError(f"{path} has no subcircuit {subcircuit}")
+    return cells
 
 
-def generators(spectrum, scale, excluded):
+def device_nets(path, cells):
+    """The nets of the column device that a generator's path names, or None for any other."""
+    parts = path.split(".")
+    if len(parts) < 3 or parts[0] != "xcol" or parts[1] not in COLUMN:
+        return None
+    devices = cells[COLUMN[parts[1]]]
+    if parts[2] not in devices:
+        raise ValueError(f"no device {parts[2]} in {COLUMN[parts[1]]}")
+    return devices[parts[2]]
+
+
+def group(path, cells):
+    """mtr, loop, mirror (with Msel and the keep-alive source), memory or other."""
+    for prefix, name in BENCH_GROUPS.items():
+        if matches(path, prefix):
+            return name
+    nets = device_nets(path, cells)
+    if nets is None:
+        return "other"
+    instance = path.split(".")[1]
+    if instance == "xpix":
+        return {"pd": "mtr", "gate": "mirror"}.get(nets[1] if len(nets) > 1 else "", "other")
+    if instance == "xamp":
+        return "mirror" if {"pbias", "pbiash"} & set(nets[:2]) else "loop"
+    return {"xdac": "loop", "xmir": "mirror", "xmem": "memory"}[instance]
+
+
+def sampling(paths, cells, point):
+    """The generators of the memory devices whose gates are sampled at this point; both halves must be there."""
+    found = {name for name, path in paths.items()
+             if path.split(".")[1:2] == ["xmem"] and (device_nets(path, cells) or [None, None])[1] in SAMPLING[point]}
+    gates = {device_nets(paths[name], cells)[1] for name in found}
+    if gates != set(SAMPLING[point]):
+        raise ValueError(f"the {point} point has no sampling device on {sorted(set(SAMPLING[point]) - gates)}")
+    return found
+
+
+def generators(spectrum, scale, excluded, cells=None, point=None):
     """Output current PSD (A^2/Hz) of each generator, the output voltage's times scale in A/V, less every
-    device under an excluded prefix. Each excluded prefix must name a device of the run."""
+    device under an excluded prefix and, at a sampling point, the sampling devices. Each excluded
+    prefix must name a device of the run."""
     paths = leaves(spectrum.psd)
     total = sum(spectrum.psd[name] for name in paths)
     if not numpy.allclose(total, spectrum.psd["onoise_spectrum"], rtol=1e-3, atol=0):
@@ -135,8 +187,9 @@ def generators(spectrum, scale, excluded):
     for prefix in excluded:
         if not any(matches(path, prefix) for path in paths.values()):
             raise ValueError(f"no device {prefix} in the run")
+    sampled = sampling(paths, cells, point) if point else set()
     return {name: (path, spectrum.psd[name] * scale ** 2) for name, path in paths.items()
-            if not any(matches(path, prefix) for prefix in excluded)}
+            if name not in sampled and not any(matches(path, prefix) for prefix in excluded)}
 
 
 def integrated(frequency, sources):
@@ -156,7 +209,7 @@ def cds_variances(frequency, signal, reset, interval):
     return variances
 
 
-def light_noise(folder, values, light, temperature, interval):
+def light_noise(folder, values, light, temperature, interval, cells):
     """Figures of one light level, in uV rms at the photodiode node."""
     signal_run = sample_spectrum(folder, light, "shs")
     reset_run = sample_spectrum(folder, light, "shr")
@@ -171,14 +224,14 @@ def light_noise(folder, values, light, temperature, interval):
         raise ValueError(f"gain, gm and the ADC resistance at {light} must be positive")
 
     # SOURCES AT EACH POINT
-    signal = generators(signal_run, gm_signal, ARTEFACTS + SAMPLING["shs"])
-    reset = generators(reset_run, gm_output, ARTEFACTS + SAMPLING["shr"])
+    signal = generators(signal_run, gm_signal, ARTEFACTS, cells, "shs")
+    reset = generators(reset_run, gm_output, ARTEFACTS, cells, "shr")
     read = generators(read_run, 1 / values["adc_ohm"], ARTEFACTS)
 
     # CDS AND SAMPLED kT/C
     sums = dict.fromkeys(ORDER, 0.0)
     for path, variance in cds_variances(signal_run.frequency, signal, reset, interval).values():
-        sums[group(path)] += variance
+        sums[group(path, cells)] += variance
     ktc = (cds_noise.sampled_ktc(temperature, values[f"cap_sig_pf_{light}"] * 1e-12, gm_signal)
            + cds_noise.sampled_ktc(temperature, values[f"cap_out_pf_{light}"] * 1e-12, gm_output))
     sums["memory"] += ktc
@@ -204,9 +257,10 @@ def read_noise(folder, temperature, interval=INTERVAL):
     quantities = ("gain_us", "gm_sig_us", "gm_out_us", "cap_sig_pf", "cap_out_pf")
     names = ["adc_ohm"] + [f"{quantity}_{light}" for light in LIGHTS for quantity in quantities]
     values = figures.read(folder / "run.log", names)
+    cells = read_cells(folder / "cells.spice")
     found = {}
     for light in LIGHTS:
-        found |= light_noise(folder, values, light, temperature, interval)
+        found |= light_noise(folder, values, light, temperature, interval, cells)
     return {"read_noise_uv": max(found[f"read_noise_uv_{light}"] for light in LIGHTS)} | found
 
 

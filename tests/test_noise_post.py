@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from eupax import noise_post
+from eupax import figures, noise_post
 
 T = 2.4e-6
 BOLTZMANN = 1.380649e-23
@@ -74,8 +74,34 @@ def sample_densities(frequency, point, scale):
     return densities | {name: loud for name in ARTEFACTS}
 
 
-def write_run(folder, scales=None):
+# The column's subcircuits as the run's cells.spice gives them: only the devices the sources sit on,
+# each with its drain, gate, source and bulk.
+CELLS = """* cells
+.subckt pixel pd rst vrst vref2 sense gate col vss
+xmtr sense pd vref2 vref2 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5
+xmsel col gate sense vref2 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
+.ends pixel
+.subckt vsd_amp vdd vss en shs ib_amp vref1t sense gate
+xmin1 diode sense tail vss sky130_fd_pr__nfet_01v8 w=54 l=0.5
+xmkeep sense pbiash vdd vdd
++ sky130_fd_pr__pfet_01v8_lvt w=18 l=2
+.ends vsd_amp
+.subckt mirror col out gsel vdd vss
+.ends mirror
+.subckt cds_memory vdd vss en shs shr rd gsel ib_ped cds iout
+xsigstore sigdrain siggate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=4
+xsigstoreb sigdrain siggateb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=4
+xoutstore outdrain outgate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4
+xoutstoreb outdrain outgateb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4
+.ends cds_memory
+.subckt trim_dac vdd vss en ib_dac vref1 vref1t
+.ends trim_dac
+"""
+
+
+def write_run(folder, scales=None, cells=CELLS):
     scales = scales or {"dark": 1.0, "full": 1.0}
+    (folder / "cells.spice").write_text(cells)
     log = [f"adc_ohm = {ADC_OHM}"]
     for light, scale in scales.items():
         log += [f"gain_us_{light} = {GAIN * 1e6}", f"gm_sig_us_{light} = {GM_SIG * 1e6}",
@@ -148,10 +174,51 @@ def test_leaves_and_groups():
     assert paths == {"onoise_rref1_thermal": "rref1", "onoise_rref1_1overf": "rref1", "onoise_rref10_thermal": "rref10",
                      "onoise.m.xcol.xamp.xmkeep.msky130_fd_pr__pfet_01v8_lvt.id": "xcol.xamp.xmkeep.msky130_fd_pr__pfet_01v8_lvt",
                      "onoise_r.xcol.xdac.xr1.rbody_thermal": "xcol.xdac.xr1.rbody"}
-    assert noise_post.group("xcol.xamp.xmkeep.msky130_fd_pr__pfet_01v8_lvt") == "mirror"
-    assert noise_post.group("xcol.xamp.xmin1.msky130_fd_pr__nfet_01v8") == "loop"
-    assert noise_post.group("rref10") == "other"
-    assert noise_post.group("xcol.xdac.xr1.rbody") == "loop"
+
+
+
+def test_groups_from_the_netlist(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    cells = noise_post.read_cells(tmp_path / "cells.spice")
+    assert cells["vsd_amp"]["xmkeep"] == ["sense", "pbiash", "vdd", "vdd"]
+    assert noise_post.group("xcol.xamp.xmkeep.msky130_fd_pr__pfet_01v8_lvt", cells) == "mirror"
+    assert noise_post.group("xcol.xamp.xmin1.msky130_fd_pr__nfet_01v8", cells) == "loop"
+    assert noise_post.group("xcol.xpix.xmtr.msky130_fd_pr__pfet_01v8_lvt", cells) == "mtr"
+    assert noise_post.group("xcol.xpix.xmsel.msky130_fd_pr__pfet_01v8_lvt", cells) == "mirror"
+    assert noise_post.group("xcol.xmem.xsigstore.msky130_fd_pr__pfet_01v8_lvt", cells) == "memory"
+    assert noise_post.group("rref10", cells) == "other"
+    assert noise_post.group("rref1", cells) == "loop"
+    with pytest.raises(ValueError):
+        noise_post.group("xcol.xamp.xnothere.msky130_fd_pr__nfet_01v8", cells)
+
+
+def test_extracted_names_are_grouped_by_their_nets(tmp_path):
+    # Extraction numbers the devices; the sampling devices and the groups follow their gates.
+    order = ("xmtr", "xmsel", "xmin1", "xmkeep", "xsigstoreb", "xsigstore", "xoutstoreb", "xoutstore")
+    renamed = CELLS
+    for index, name in enumerate(order):
+        renamed = renamed.replace(f"{name} ", f"x{index} ")
+    write_run(tmp_path, cells=renamed)
+    for path in tmp_path.glob("noise_*.txt"):
+        text = path.read_text()
+        for index, name in enumerate(order):
+            text = text.replace(f".{name}.", f".x{index}.")
+        path.write_text(text)
+    found = noise_post.read_noise(tmp_path, TEMPERATURE)
+    plain_folder = tmp_path / "plain"
+    plain_folder.mkdir()
+    write_run(plain_folder)
+    plain = noise_post.read_noise(plain_folder, TEMPERATURE)
+    assert found["read_noise_uv"] == pytest.approx(plain["read_noise_uv"], rel=1e-9)
+    assert found["mtr_uv_full"] == pytest.approx(plain["mtr_uv_full"], rel=1e-9)
+    assert found["mirror_uv_full"] == pytest.approx(plain["mirror_uv_full"], rel=1e-9)
+
+
+def test_missing_netlist_fails(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(figures.MissingFigure):
+        noise_post.read_noise(tmp_path, TEMPERATURE)
 
 
 def test_missing_spectrum_fails(tmp_path, capsys):
@@ -202,9 +269,7 @@ def test_renamed_hold_fails(tmp_path):
 
 def test_missing_sampling_half_fails(tmp_path):
     # At x2 both halves of a memory sample; a run without the second one cannot be judged.
-    write_run(tmp_path)
-    path = tmp_path / "noise_full_shr_high.txt"
-    path.write_text(path.read_text().replace("xoutstoreb", "xoutstorex"))
+    write_run(tmp_path, cells=CELLS.replace("xoutstoreb outdrain outgateb", "xoutstoreb outdrain outgate"))
     with pytest.raises(ValueError):
         noise_post.read_noise(tmp_path, TEMPERATURE)
 

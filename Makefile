@@ -6,7 +6,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCHES := pixel amp_op loop settle startup cds_memory trim_dac column_trim gain linearity noise power trim lag first_line
 CROSSINGS := ss_cold_rclow,ff_hot_lowv,fs_hot_lowv,sf_cold,fs_cold,ff_hot_rchigh
-CROSSING_BENCHES := pixel amp_op loop settle startup cds_memory trim_dac lag noise linearity
+CROSSING_BENCHES := pixel pixel_op amp_op loop settle startup cds_memory trim_dac lag noise linearity
 
 .PHONY: all deps rtl tables column test pytest signoff crossings pixel-regular plots clean $(BENCHES)
 

@@ -87,7 +87,7 @@ while point < 7
   alterparam irst = $&irst_value
   reset
   let tstop = tfirst + 7.6u
-  tran 2n $&tstop 0 10n
+  tran 2n $&tstop 0 100n
 
   * the first line brings the memories to a line's state; the second is measured
   let tshs0 = tfirst + 3.0u

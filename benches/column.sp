@@ -40,7 +40,7 @@ xadc iout 0 bench_adc
 
 .control
 save v(pd) v(vref2) v(xcol.xcore.sense) i(vref2s) i(v.xadc.viadc)
-tran 10n $&tstop
+tran 10n $&tstop 0 100n
 let ipix = -i(vref2s)
 let iout = -i(v.xadc.viadc)
 let vsd = v(vref2) - v(xcol.xcore.sense)

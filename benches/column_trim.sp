@@ -65,7 +65,7 @@ xadc iout 0 bench_adc
 
 .control
 save v(pd) i(v.xadc.viadc) v(vref2) v(xcol.xcore.sense) v(xcol.gsel_q)
-tran 10n $&tstop
+tran 10n $&tstop 0 100n
 let iout = -i(v.xadc.viadc)
 let vsd = v(vref2) - v(xcol.xcore.sense)
 let index = 0

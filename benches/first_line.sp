@@ -68,7 +68,7 @@ foreach point 1 2 3
   end
   reset
   save i(v.xadc.viadc)
-  tran 10n $&tstop
+  tran 10n $&tstop 0 100n
   let iout = -i(v.xadc.viadc)
   foreach line 1 2 3 4 5
     let start = tfirst + ($line - 1) * tstep

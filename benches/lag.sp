@@ -56,7 +56,7 @@ foreach point 1 2 3
   end
   reset
   save v(pd) i(v.xadc.viadc)
-  tran 10n $&tstop
+  tran 10n $&tstop 0 100n
   let iout = -i(v.xadc.viadc)
   foreach line 2 3 4
     let start = tfirst + ($line - 1) * tstep

@@ -43,7 +43,7 @@ xadc iout 0 bench_adc
 
 .control
 save v(pd) i(v.xadc.viadc)
-tran 10n $&tstop
+tran 10n $&tstop 0 100n
 let iout = -i(v.xadc.viadc)
 let index = 0
 foreach line 1 2 3 4 5 6 7 8 9

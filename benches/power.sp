@@ -32,7 +32,7 @@ xadc iout 0 bench_adc
 
 .control
 save v(vdd) v(vref2_s) v(vref1_s) v(vrst_s) v(xadc.adc) i(vsup) i(vref2s) i(vref1s) i(vrsts) i(v.xadc.viadc) v(pd)
-tran 20n $&tto
+tran 20n $&tto 0 100n
 * Power delivered by each source of the column: supply (with the bias pins, whose sources draw
 * from it), the three references and the ADC input.
 let psup = -v(vdd) * i(vsup)

@@ -51,7 +51,7 @@ xadc iout 0 bench_adc
 
 .control
 save i(vmirout) v(vref2) v(sense)
-tran 10n $&tend
+tran 10n $&tend 0 100n
 * the mirror sinks its output from the memory, through vmirout
 let iout_mirror = -i(vmirout)
 let tfinal = ten + 1.55e-6

@@ -28,7 +28,7 @@ class Figure:
 
 
 FIGURES = (
-    Figure("pixel", "triode_margin_mv", "Mtr triode margin at reset, mV", "at least 0", low=0),
+    Figure("pixel_op", "triode_margin_mv", "Mtr triode margin at reset, mV", "at least 0", low=0),
     Figure("pixel", "inl_pct_72", "Mtr DC nonlinearity at 72 mV, % FS", "at most 2.0", high=2.0),
     Figure("amp_op", "headroom_mv_vref1t_1541", "Amplifier headroom, vref1t 1.541 V, mV", "at least 50", low=50),
     Figure("amp_op", "headroom_mv_vref1t_1414", "Amplifier headroom, vref1t 1.414 V, mV", "at least 50", low=50),

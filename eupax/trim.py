@@ -102,7 +102,7 @@ def deck(header, netlist, conditions, code, vref1, vref2, vrst):
         ".csparam tstop = {tstart + 2 * tline + 8u}",
         ".control",
         "save v(pd) i(v.xadc.viadc)",
-        "tran 10n $&tstop",
+        "tran 10n $&tstop 0 100n",
         "let iout = -i(v.xadc.viadc)",
     ]
     for index in (1, 2):

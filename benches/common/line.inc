@@ -1,6 +1,8 @@
 * LINE CLOCKS
 * One 125 us line a period, the first starting at tstart. Each clock enters through 1 kohm with
 * 1 ns edges, the way the sensor's timing generator drives the column.
+* The line benches give their transients a maximum step of 100 ns: with none, ngspice steps at
+* the print step of 10 ns, and nine tenths of a run went into the 117 us of power-down.
 
 .param tline = 125u
 .param tedge = 1n

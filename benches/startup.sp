@@ -7,7 +7,9 @@
 * SETTING
 * Lowest gain (Vsd 25 mV, x1) and code 0, so Vsd is 9 mV and Msel carries little more than the
 * keep-alive current. Two lines: the second starts after the 117 us power-down of a real line.
-* shs rises at 1.6 us as in a line; before it the mirror works into the memory's park clamp.
+* The memory's shs rises with en here, so the mirror works into the tracking signal memory, its
+* load in a line, from the start; before shs the CDS node is held only one way and the mirror's
+* output sits in triode. The amplifier keeps its shs at 1.6 us, where it samples its bias lines.
 .param tstart = 0.5u
 .param vref1 = 1.525
 
@@ -18,7 +20,9 @@ xpix pd rst vrst vref2 sense gate col 0 pixel
 xamp vdd 0 en shs ib_amp vref1t sense gate vsd_amp
 xmir col mirout gsel_q vdd 0 mirror
 vmirout mirout cds 0
-xmem vdd 0 en shs shr rd gsel_q ib_ped cds iout cds_memory
+xmem vdd 0 en shs_memory shr rd gsel_q ib_ped cds iout cds_memory
+vshsm shsm_s 0 pwl(0 0 {tedge} {vdd} 3.5u {vdd} {3.5u + tedge} 0 {tline} 0) r=0 td={tstart}
+rshsm shsm_s shs_memory 1k
 xdac vdd 0 en ib_dac vref1 vref1t
 + tapl taph taph taph taph taph taph taph taph taph taph taph taph taph taph taph
 + taph taph taph taph taph taph taph taph taph taph taph taph taph taph taph taph trim_dac

@@ -162,3 +162,8 @@ the README and in ``doc/crossings.rst``.
 - The pixel bench held Msel off with its gate at its source; at 85 C the lvt Msel then leaks into
   the current that the nonlinearity is measured from. Fix: the gate 0.3 V above the source.
 
+- Mirror start-up read 1.02 us at fs, -20 C, 1.71 V: the regular nfet that joins the amplifier's
+  bias diode to its held line passes 0.85 V with only 0.86 V of gate drive there, so the held line,
+  and with it the keep-alive and tail currents, crept for a microsecond. Fix: lvt sample switches;
+  0.38 us. The start-up bench also gives the memory an shs that rises with en, so the mirror works
+  into the tracking memory from the start, as the amplifier's own shs must stay at 1.6 us.

@@ -134,6 +134,11 @@ foreach point 1 2 3 4 5
   meas ac ugf when loop_db=0 fall=1
   meas ac phase_at_ugf find loop_deg at=$&ugf
   let margin = 180 + phase_at_ugf
+  * A phase that rises through the band, as when wiring couples a held bias line back into the
+  * loop, unwraps to a margin above 180 degrees; it fails the row.
+  if margin > 180
+    let margin = -1000
+  end
   let ugf_mhz = ugf / 1e6
 
   echo "loop_gain_db_{$setting}_{$light} = $&dc_gain_db"

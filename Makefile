@@ -8,7 +8,7 @@ BENCHES := pixel amp_op loop settle startup cds_memory trim_dac column_trim gain
 CROSSINGS := ss_cold_rclow,ff_hot_lowv,fs_hot_lowv,sf_cold,fs_cold,ff_hot_rchigh
 CROSSING_BENCHES := pixel pixel_op amp_op loop settle startup cds_memory trim_dac lag noise linearity
 
-.PHONY: all deps rtl tables column test pytest signoff crossings pixel-regular plots clean $(BENCHES)
+.PHONY: all deps rtl layout tables column test pytest signoff crossings pixel-regular plots clean $(BENCHES)
 
 all: rtl
 
@@ -22,22 +22,27 @@ build/rtl/trim_logic.vvp: rtl/trim_logic.sv
 
 rtl: build/rtl/trim_logic.vvp
 
+# LAYOUT
+# The drawn blocks; their GDS is never committed.
+layout: deps
+	$(PYTHON) layout/draw.py build/gds
+
 # SIZING
 tables:
 	$(PYTHON) sizing/gmid.py build
 
 # WHOLE COLUMN AT TYPICAL
-column: deps rtl
+column: deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) column --corner tt
 
 # TESTS AND SIGN-OFF (what CI runs)
-test: deps rtl pytest signoff
+test: deps rtl layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole, then the spread of the trimmed samples about their mean.
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -45,25 +50,28 @@ signoff: rtl
 	$(PYTHON) -m eupax.trim_spread build/signoff/eupax/spec/trim --samples 20 || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# CROSSINGS (outside CI)
+# CROSSINGS
 # Each block's shortest bench at the six crossings of the specification's ranges, and the table
-# doc/crossings.rst made from the run.
+# doc/crossings.rst made from the run. CI runs the same rows through signoff/crossings.toml; the
+# table is made outside CI.
 crossings: deps rtl
 	$(SIGNOFF) sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
 	$(PYTHON) -m eupax.crossings build/crossings/spec doc/crossings.rst
 
 # ONE BENCH AT ONE CORNER
-$(BENCHES): deps rtl
+$(BENCHES): deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 pixel-regular:
 	$(SIGNOFF) sim $(CONFIG) pixel_regular --corner ss_cold
 
 # PLOTS FOR THE DATASHEET
-plots: rtl
-	$(PYTHON) -m pip install -q matplotlib
+# The transfer at typical, and a picture of each drawn block.
+plots: rtl layout
+	$(PYTHON) -m pip install -q matplotlib klayout
 	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --out build/plots
 	$(PYTHON) doc/plots.py build/plots/spec doc
+	$(PYTHON) doc/layouts.py build/gds doc
 
 clean:
 	rm -rf build

@@ -37,8 +37,10 @@ xdac vdd vss en ib_dac vref1 vref1t tap_n0 tap_n1 tap_n2 tap_n3 tap_n4 tap_n5 ta
 + tap_n31 trim_dac
 
 * estimated wire loads
-* Each leaf stays LVS-clean for drawing, so wiring between blocks is loaded here. Metal 1 to 3
-* over field at about 0.1 fF/um, for the lengths of a column about 40 um wide.
+* The leaves are drawn and extracted one by one; the wiring between them is not drawn, so it is
+* loaded here. Metal 1 to 3 over field at about 0.1 fF/um, for the blocks stacked as drawn
+* (amplifier 55 um, mirror 12 um, memory 93 um tall, at most 103 um wide): sense 50 um,
+* gate 100 um, col 200 um, cds 100 um, vref1t 150 um, pd 20 um.
 cw_sense sense vss 5f
 cw_gate gate vss 10f
 cw_col col vss 20f

@@ -1,15 +1,17 @@
 Design review
 =============
 
-The plan of the column was reviewed before design work, by reviewers who had only the
-specification and the plan. Each finding below gives the failing case they worked through, its
-severity, the fix taken into the architecture, and the bench or run that covers it. A second
-review of the plan added four cases (R1 to R4), entered where they held.
+The plan of the column was examined before design work, from the specification and the plan
+alone. Each finding below gives the failing case that was worked through, its severity, the fix
+taken into the architecture, and the bench or run that covers it. A second pass over the plan added
+four cases (R1 to R4), entered where they held. The first cut was then examined from its netlists,
+waveforms and benches, with its benches run once at five crossings (19 to 24), and the changes that
+followed were examined again from the specification and the changed plan alone (25 to 29).
 
-Bench names refer to ``signoff/eupax.toml``; the project's own rows on them start with
-``review_``. Results are from the schematic, from ``signoff run signoff/eupax.toml`` at tt,
-ss_cold and ff_hot unless a row says otherwise. No layout is drawn yet, so nothing here is from an
-extracted netlist.
+Bench names refer to ``signoff/parts/benches.toml``; the project's own rows on them start with
+``review_`` (``signoff/eupax.toml`` and ``signoff/schematic.toml``) or ``crossing_``
+(``signoff/crossings.toml``). Results are from the schematic at tt, ss_cold and ff_hot unless a
+row says otherwise; figures on the extracted blocks are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +184,86 @@ extracted netlist.
      - settling run at dark and at full scale, for both Vsd values; the worst is reported
      - bench ``settle``
      - worst point printed; row ``vsd_settling``
+   * - 19
+     - The line benches measured their first line from the power-up operating point, where the
+       memories, pd and the loop sit where no later line leaves them; nonlinearity read 2.43%
+       instead of 2.57% at ss_cold
+     - serious
+     - every multi-line bench and the trim search run an unmeasured line first; currents at the
+       sampling edges are averaged; the first lines after power-up are measured apart
+     - benches ``column``, ``gain``, ``linearity``, ``column_trim``, ``power``, ``cds_memory``,
+       ``first_line`` (row ``review_second_line``)
+     - the first line reads 21% of full scale low at lowest gain, code 0, and 4.5% at highest gain
+       (tt); the second is within 0.02% at every corner, so one line is discarded
+   * - 20
+     - The long-channel transconductor alone gives 2.6% nonlinearity at ss_cold
+     - serious
+     - Mtr W 0.5 L 0.5; the loop's noise was reworked with it (finding 21)
+     - benches ``pixel`` (rows ``review_pixel_inl``, ``crossing_pixel_inl``) and ``linearity``
+       (rows ``nonlinearity``, ``crossing_nonlinearity``)
+     - Mtr alone 0.9 to 1.1% at the corners, 1.9% at fs -20 C; the column 0.4 to 0.7%, 1.8% at
+       fs -20 C
+   * - 21
+     - Read noise missed 800 uV rms at every hot case (999 uV at ff_hot)
+     - serious
+     - input pair at twice the current, short and wide; bias lines sampled at shs; memories split
+       in halves, the second used at x2; lvt output storage
+     - bench ``noise`` (rows ``read_noise``, ``crossing_read_noise``)
+     - 521 to 704 uV rms over the corners and crossings; the contributions are in the README
+   * - 22
+     - Amplifier headroom of 48 mV at sf -20 C 1.71 V against the project's 50 mV
+     - minor
+     - input pair at L 0.5, for its higher threshold
+     - bench ``amp_op`` (row ``crossing_amp_headroom`` at sf_cold, fs_hot_lowv and ff_hot_lowv)
+     - 60, 62 and 66 mV
+   * - 23
+     - High passives at ff 85 C 1.89 V slowed the loop (settling 1.12 us) and the mirror start-up
+       (0.85 us)
+     - minor
+     - the Miller capacitor sized for the loop's bandwidth at that crossing; the bias lines at L 4
+     - benches ``settle`` and ``startup`` (rows ``crossing_vsd_settling``,
+       ``crossing_settle_starved``, ``crossing_mirror_startup``)
+     - 0.87 us settling and 0.81 us start-up there
+   * - 24
+     - A probe current alternated from step to step under trapezoidal integration, and the column
+       bench read currents at a point
+     - minor
+     - currents averaged over the last 0.2 us of each phase; gear integration in the start-up bench
+     - benches ``column``, ``startup``
+     - done
+   * - 25
+     - The amplifier's hold latch is bistable in a DC bench with shs low, and the hold state has no
+       bias, so a .noise or .ac run could pick either
+     - serious
+     - the DC benches hold the sampled lines to their diodes through 1 Gohm and the noise bench holds
+       the latch set; the noise bench fails if the held line is off its diode
+     - bench ``noise``
+     - in place
+   * - 26
+     - The lvt transconductor's own curvature is worst at fs -20 C, which the crossings did not
+       include
+     - serious
+     - fs -20 C 1.71 V added to the crossings
+     - rows ``crossing_pixel_inl`` and ``crossing_nonlinearity``
+     - 1.88% for Mtr alone, 1.76% for the column (1.72% at 1.89 V)
+   * - 27
+     - The first x2 line after x1 lines starts the memories' second halves from their park
+     - minor
+     - none needed at mid-scale light; the first line after a change of gsel is measured apart
+     - bench ``first_line`` (the run that switches gsel)
+     - the first x2 line reads within 0.01% of a settled line at mid-scale light (tt); dark was not
+       run
+   * - 28
+     - The parked second half's switch leaks into the CDS node at x1 at 85 C
+     - minor
+     - none: the switch's pfet half is L 1, not L 0.15 as assumed
+     - bench ``cds_memory`` at fs 85 C 1.89 V with and without the second half's switches
+     - 0.015% of gain and 1.4 nA of offset at x1
+   * - 29
+     - With en held high across lines the bias lines are never sampled again and droop by
+       32 mV/ms at 85 C
+     - minor
+     - none: en falls in every line of the line timing; the README states it as a requirement
+     - none
+     - open as a requirement on the timing
+

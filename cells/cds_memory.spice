@@ -136,13 +136,14 @@ xpedswn peddrain shr_l cds vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xpedswp peddrain shr_lb cds vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT MEMORY
-* Two halves, as in the signal memory, each two fingers of W 1.2 as drawn (A B B A). lvt: the low
+* Two halves, as in the signal memory, each two fingers of W 0.9 as drawn (A B B A). lvt: the low
 * threshold keeps the CDS node in shr, which equals the output gate, low enough that the signal
-* memory above it keeps its headroom at 1.71 V and 85 C. gm/ID 16.6 at 0.6 uA (x2 dark, a half),
+* memory above it keeps its headroom at 1.71 V and 85 C. gm/ID 15.1 at 0.6 uA (x2 dark, a half),
 * against 13 for fingers of W 0.6, whose narrow channel left the memory 0.3% short of its final
-* value at the end of shr after a full-scale line.
-xoutstore1 outdrain outgate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xoutstore2 outdrain outgate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* value at the end of shr after a full-scale line; W 1.2 (16.6) settles further but its noise
+* takes the read noise past 720 uV at fs 85 C 1.71 V.
+xoutstore1 outdrain outgate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xoutstore2 outdrain outgate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
 
 * cascodes to cds (shr) and to iout (rd)
 * Equal devices on one vcn, so the storage drain sits at the same voltage in sample and read.
@@ -168,8 +169,8 @@ xoutcap1 outgate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xoutcap2 outgate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * second half, its gate parked at vss at x1
-xoutstoreb1 outdrain outgateb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xoutstoreb2 outdrain outgateb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xoutstoreb1 outdrain outgateb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xoutstoreb2 outdrain outgateb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xoutswbn cds shr2_t outgateb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoutswbp cds shr2_b outgateb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoutoffb outgateb gsel_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -194,7 +194,8 @@ row says otherwise; figures on the extracted blocks are in the README.
      - benches ``column``, ``gain``, ``linearity``, ``column_trim``, ``power``, ``cds_memory``,
        ``first_line`` (row ``review_second_line``)
      - the first line reads 21% of full scale low at lowest gain, code 0, and 4.5% at highest gain
-       (tt); the second is within 0.02% at every corner, so one line is discarded
+       (tt, schematic); the second is within 0.04% at every corner with the drawn blocks extracted,
+       so one line is discarded
    * - 20
      - The long-channel transconductor alone gives 2.6% nonlinearity at ss_cold
      - serious
@@ -209,7 +210,8 @@ row says otherwise; figures on the extracted blocks are in the README.
      - input pair at twice the current, short and wide; bias lines sampled at shs; memories split
        in halves, the second used at x2; lvt output storage
      - bench ``noise`` (rows ``read_noise``, ``crossing_read_noise``)
-     - 521 to 704 uV rms over the corners and crossings; the contributions are in the README
+     - at most 703 uV rms over the crossings (schematic); the corners, extracted, and the
+       contributions are in the README
    * - 22
      - Amplifier headroom of 48 mV at sf -20 C 1.71 V against the project's 50 mV
      - minor
@@ -223,7 +225,7 @@ row says otherwise; figures on the extracted blocks are in the README.
      - the Miller capacitor sized for the loop's bandwidth at that crossing; the bias lines at L 4
      - benches ``settle`` and ``startup`` (rows ``crossing_vsd_settling``,
        ``crossing_settle_starved``, ``crossing_mirror_startup``)
-     - 0.87 us settling and 0.81 us start-up there
+     - 0.86 us settling and 0.75 us start-up there
    * - 24
      - A probe current alternated from step to step under trapezoidal integration, and the column
        bench read currents at a point
@@ -245,7 +247,7 @@ row says otherwise; figures on the extracted blocks are in the README.
      - serious
      - fs -20 C 1.71 V added to the crossings
      - rows ``crossing_pixel_inl`` and ``crossing_nonlinearity``
-     - 1.88% for Mtr alone, 1.76% for the column (1.72% at 1.89 V)
+     - 1.88% for Mtr alone, 1.75% for the column
    * - 27
      - The first x2 line after x1 lines starts the memories' second halves from their park
      - minor

@@ -171,18 +171,24 @@ the README and in ``doc/crossings.rst``.
 Drawn blocks
 ------------
 
-Figures in this section are from ``signoff sim signoff/eupax.toml lag --corner tt`` with the blocks
-named as extracted, the others as schematic.
+Figures in this section are from ``signoff sim`` runs of single benches, with the four drawn blocks
+extracted and the DAC as schematic unless said otherwise.
 
-- A dark line after a full-scale line read 0.27% of full scale high (row ``review_lag``, at most
-  0.1%) with all four blocks extracted, against 0.03 to 0.06% with one of pixel, amplifier or mirror
-  extracted and 0.25% with the CDS memory alone. Two causes, both in the memory. First, the output
-  gate is sampled in shr while the signal gate holds, and moves by the last line's signal: their
-  wires ran side by side on parallel met1 spines and met2 tracks, and the output and signal
-  capacitor groups faced each other across 2.4 um, which joined each pair by about 4 fF. Fix: a
-  supply spine and supply tracks between the held wires, and a vss strip on met4 between the
-  capacitor groups; 0.6 to 0.9 fF remain, and the lag fell to 0.13%. Second, the output memory was
-  drawn as fingers of W 0.6 um, whose narrow channel gives gm/ID 13 at the dark current of a half
-  instead of 16.6 at W 1.2; with the wiring capacitance the output gate was still 0.3% of its step
-  from its final value at the end of shr. Fix: fingers of W 1.2 um (W 2.4 um a half), drawn and in
-  the schematic as two devices; 0.045%, and the memory error at tt fell from 0.61 to 0.50%.
+- A dark line after a full-scale line read 0.27% of full scale high at tt (bench ``lag``, row
+  ``review_lag``, at most 0.1%) with all four blocks extracted, against 0.03 to 0.06% with one of
+  pixel, amplifier or mirror extracted and 0.25% with the CDS memory alone. Two causes, both in the
+  memory. First, the output gate is sampled in shr while the signal gate holds, and it moves by the
+  last line's signal: their wires ran side by side on parallel met1 spines and met2 tracks, and the
+  output and signal capacitor groups faced each other across 2.4 um, which joined each pair by about
+  4 fF. Fix: a supply spine and supply tracks between the held wires, and a vss strip on met4
+  between the capacitor groups; 0.6 to 0.9 fF remain, and the lag fell to 0.13%. Second, the output
+  memory was drawn as fingers of W 0.6 um, whose narrow channel gives gm/ID 13 at the dark current of
+  a half where W 1.2 gives 16.6; with the wiring capacitance, the output gate was still 0.3% of its
+  step from its final value at the end of shr.
+- Fingers of W 1.2 um brought the lag to 0.045% at tt (0.054% at ss_cold) and the memory error at tt
+  from 0.61 to 0.50%, but the larger gm of the output memory raised the read noise to 725 uV at
+  ff_hot (extracted; the CI run of that design) and at fs 85 C 1.71 V (schematic, row
+  ``crossing_read_noise``), past the 720 uV that the plan keeps at every corner and crossing on the
+  schematic. Fix: fingers of W 0.9 um (gm/ID 15.1), in the layout and in the schematic as two
+  devices a half: read noise 703 uV at fs 85 C 1.71 V (schematic) and 705 uV at ff_hot (extracted);
+  lag 0.057% at tt and 0.083% at ss_cold (extracted).

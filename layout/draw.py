@@ -1316,7 +1316,7 @@ def memory_rows():
     analog_n = MemoryRow(n, [
         fingers(n, 0.42, ["vcn", "vss"], [("vcn", 12)]),
         fingers(n, 5, ["cds", "outdrain", "iout"], [("casgate_s", 1), ("casgate_r", 1)]),
-        fingers(n, 1.2, ["vss", "vss", "outdrain", "vss", "outdrain", "vss", "vss"],
+        fingers(n, 0.9, ["vss", "vss", "outdrain", "vss", "outdrain", "vss", "vss"],
             [("vss", 4), ("outgate", 4), ("outgateb", 4), ("outgateb", 4), ("outgate", 4), ("vss", 4)], lvt=True),
         fingers(n, 5, ["iout", "outdrain", "cds"], [("casgate_r", 1), ("casgate_s", 1)]),
         fingers(n, 2.4, ["parknode", "vss"], [("parknode", 4)]),

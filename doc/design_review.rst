@@ -194,7 +194,7 @@ row says otherwise; figures on the extracted blocks are in the README.
      - benches ``column``, ``gain``, ``linearity``, ``column_trim``, ``power``, ``cds_memory``,
        ``first_line`` (row ``review_second_line``)
      - the first line reads 21% of full scale low at lowest gain, code 0, and 4.5% at highest gain
-       (tt, schematic); the second is within 0.04% at every corner with the drawn blocks extracted,
+       (tt, schematic); the second is within 0.043% at every corner with the drawn blocks extracted,
        so one line is discarded
    * - 20
      - The long-channel transconductor alone gives 2.6% nonlinearity at ss_cold

@@ -94,6 +94,11 @@ if vecmin(output) < 0
 end
 let full_x1 = sunk_step[2]
 let full_x2 = sunk_step[5]
+* a failed measure of the sunk current leaves its step at zero
+if full_x1 < 1e-6 or full_x2 < 1e-6
+  echo "error: a full-scale point has no sunk step"
+  quit 1
+end
 let err_x1_mid_pct = 100 * ((output[1] - output[0]) - (sunk_step[1] - sunk_step[0])) / full_x1
 let err_x1_full_pct = 100 * ((output[2] - output[0]) - (sunk_step[2] - sunk_step[0])) / full_x1
 let err_x2_mid_pct = 100 * ((output[4] - output[3]) - (sunk_step[4] - sunk_step[3])) / full_x2

@@ -7,9 +7,10 @@
 * SETTING
 * Lowest gain (Vsd 25 mV, x1) and code 0, so Vsd is 9 mV and Msel carries little more than the
 * keep-alive current. Two lines: the second starts after the 117 us power-down of a real line.
-* The memory's shs rises with en here, so the mirror works into the tracking signal memory, its
-* load in a line, from the start; before shs the CDS node is held only one way and the mirror's
-* output sits in triode. The amplifier keeps its shs at 1.6 us, where it samples its bias lines.
+* The memory's shs rises with en here, so the mirror starts into the tracking signal memory, its
+* load when its current is used. In a line the CDS node is parked until shs, at 0.53 V at dark, where
+* the mirror's output carries 8% less; the parked value would be the wrong final value. The
+* amplifier keeps its shs at 1.6 us, where it samples its bias lines.
 .param tstart = 0.5u
 .param vref1 = 1.525
 

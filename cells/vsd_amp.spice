@@ -39,7 +39,8 @@ xmref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218
 * held on its own gate capacitance until en falls. The bias chain's noise (bench source, diode)
 * is then a constant of the line, which CDS removes; it was the largest term at 85 C.
 * lvt: a regular nfet passing the 0.85 V line is barely on at -20 C and 1.71 V, and the line crept
-* for a microsecond. It holds with no voltage across it, so its leak does not matter.
+* for a microsecond. It holds with no voltage across it, so its leak does not matter. W 0.84
+* halves the on-resistance through which the held line charges.
 xmsampn nbias samp nbiash vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * L 2 keeps the park's off-state leak onto the held line in the pA range at 85 C
 xmoffh nbiash enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -71,7 +72,7 @@ xrz zero gate vss sky130_fd_pr__res_high_po w=0.35 l=20
 * 1 uA, a copy of the reference
 xmpbias pbias nbiash vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* lvt for the same reason
+* lvt for the same reason, at the lvt pfet's shortest L
 xmsampp pbias sampb pbiash vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * gm/ID 16 and Vdsat under 0.1 V fit the 0.17 V left between vdd at 1.71 V and sense at
 * 1.541 V; W 18 against the diode's 16 makes up for its lower Vds, so it gives 1 uA

@@ -69,8 +69,9 @@ row says otherwise; figures on the extracted blocks are in the README.
      - benches ``loop``, ``settle`` (Vsd 25 and 120 mV, dark and full scale, and dark at lowest gain
        and code 0: rows ``review_loop_starved``, ``review_settle_starved``) and ``startup`` (dark,
        lowest gain, code 0, after a 117 us power-down)
-     - at code 0, dark: phase margin 82.4, 86.9 and 77.9 degrees and settling 0.69, 0.43 and 0.75 us
-       (tt, ss_cold, ff_hot); start-up 0.49, 0.34 and 0.64 us; the crossings are not yet run
+     - at code 0, dark: phase margin 88.4, 92.0 and 81.7 degrees and settling 0.81, 0.79 and 0.80 us
+       (tt, ss_cold, ff_hot); start-up 0.62, 0.73 and 0.70 us (CI run, drawn blocks extracted); at
+       the six crossings on the schematic at least 85.1 degrees, at most 0.94 and 0.75 us
    * - 7
      - The settling budget left out the slew from the parked level
      - serious

@@ -192,3 +192,10 @@ extracted and the DAC as schematic unless said otherwise.
   schematic. Fix: fingers of W 0.9 um (gm/ID 15.1), in the layout and in the schematic as two
   devices a half: read noise 703 uV at fs 85 C 1.71 V (schematic) and 705 uV at ff_hot (extracted);
   lag 0.057% at tt and 0.083% at ss_cold (extracted).
+- The CDS park was meant to keep the mirror's output in saturation until shs. A copy of the
+  ``startup`` bench with the memory on the line's own shs (tt, not committed) shows cds parked at
+  0.53 V at dark, where the mirror carries 1.29 uA against 1.41 uA once the signal memory tracks.
+  The current is back within 1% 0.2 us after shs rises, well inside the 1.9 us of shs, so the
+  design stands. The start-up bench keeps the memory tracking from en, because the parked current
+  is not the one that is sampled; with the parked value as its final value the same copy read
+  0.71 us.

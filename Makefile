@@ -8,7 +8,7 @@ BENCHES := pixel amp_op loop settle startup cds_memory trim_dac column_trim gain
 CROSSINGS := ss_cold_rclow,ff_hot_lowv,fs_hot_lowv,sf_cold,fs_cold,ff_hot_rchigh
 CROSSING_BENCHES := pixel pixel_op amp_op loop settle startup cds_memory trim_dac lag noise linearity
 
-.PHONY: all deps rtl layout tables column test pytest signoff crossings pixel-regular plots clean $(BENCHES)
+.PHONY: all deps rtl logic layout tables column flow model-records test pytest signoff crossings pixel-regular plots clean $(BENCHES)
 
 all: rtl
 
@@ -21,6 +21,14 @@ build/rtl/trim_logic.vvp: rtl/trim_logic.sv
 	iverilog -g2012 -o $@ $<
 
 rtl: build/rtl/trim_logic.vvp
+
+# The self-checking bench around the model and the reset test, outside signoff.
+logic:
+	$(PYTHON) -m eupax.logic bench reset --out build/logic
+
+# LOGIC THROUGH THE STOCK FLOW
+flow:
+	$(PYTHON) flow/run.py
 
 # LAYOUT
 # The drawn blocks; their GDS is never committed.
@@ -50,6 +58,14 @@ signoff: rtl layout
 	$(PYTHON) -m eupax.trim_spread build/signoff/eupax/spec/trim --samples 20 || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
+# RECORDS ON THE MODEL
+# The model bench at the three corners, the DC coefficients of 30 fixed-seed mismatch samples at
+# each, and the records that eupax/records.py writes from them into doc/model_records.rst.
+model-records: deps rtl layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --out build/model
+	$(SIGNOFF) sim $(CONFIG) model_blocks --corner tt,ss_cold,ff_hot --samples 30 --out build/model_blocks
+	$(PYTHON) -m eupax.records build/model/spec/model build/model_blocks/spec/model_blocks doc/model_records.rst --commit $$(git describe --always --dirty)
+
 # CROSSINGS
 # Each block's shortest bench at the six crossings of the specification's ranges, and the table
 # doc/crossings.rst made from the run. CI runs the same rows through signoff/crossings.toml; the
@@ -66,11 +82,14 @@ pixel-regular:
 	$(SIGNOFF) sim $(CONFIG) pixel_regular --corner ss_cold
 
 # PLOTS FOR THE DATASHEET
-# The transfer at typical, and a picture of each drawn block.
+# Loop gain, settling, read noise and the transfer at typical, and a picture of each drawn block.
+# The linearity bench runs again at the lowest and highest settings, its vref1 and gain2 set by --at.
 plots: rtl layout
-	$(PYTHON) -m pip install -q matplotlib klayout
-	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --out build/plots
-	$(PYTHON) doc/plots.py build/plots/spec doc
+	$(PYTHON) -m pip install -q klayout
+	$(SIGNOFF) sim $(CONFIG) loop settle noise linearity --corner tt --out build/plots/tt
+	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --at vref1=1.525 --out build/plots/lowest
+	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --at vref1=1.43 --at gain2=1 --out build/plots/highest
+	$(PYTHON) doc/plots.py build/plots doc
 	$(PYTHON) doc/layouts.py build/gds doc
 
 clean:

@@ -69,6 +69,8 @@ rholdn xamp.nbias xamp.nbiash 1g
 rholdp xamp.pbias xamp.pbiash 1g
 
 .control
+set wr_vecnames
+set wr_singlescale
 let worst_pm = 1000
 let worst_ugf = 1e12
 
@@ -126,6 +128,7 @@ foreach point 1 2 3 4 5
   let loop = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
   let loop_db = db(loop)
   let loop_deg = 180 / pi * cph(loop)
+  wrdata loop_{$setting}_{$light}.txt loop_db loop_deg
   let dc_gain_db = real(loop_db[0])
 
   * a failed measure leaves these presets, which fail the row

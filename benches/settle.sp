@@ -35,6 +35,8 @@ vtap16 tap16 0 {code == 16 ? 0 : vdd}
 
 .control
 save v(vref2) v(xcol.sense) v(pd)
+set wr_vecnames
+set wr_singlescale
 let worst_us = 0
 
 * Vsd 25 mV x1 and 120 mV x2, dark and full scale, at code 16; then the most starved point,
@@ -76,6 +78,7 @@ foreach point 1 2 3 4 5
   * en rises at t = 0 from the power-down operating point
   tran 2n 3.6u 0 2n
   let vsd = v(vref2) - v(xcol.sense)
+  wrdata settle_{$setting}_{$light}.txt vsd
 
   * final value just before shs rises at 1.6 us
   let final = -1

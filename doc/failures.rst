@@ -199,3 +199,22 @@ extracted and the DAC as schematic unless said otherwise.
   design stands. The start-up bench keeps the memory tracking from en, because the parked current
   is not the one that is sampled; with the parked value as its final value the same copy read
   0.71 us.
+
+Model and trim
+--------------
+
+- The model's first default for the DAC step was +1 mV a code, so Vsd fell as the code rose. The
+  model bench's DAC run fits -0.999 mV a code at tt (vref1t falls, Vsd rises). Fix: the default is
+  -1.0 mV, and the records and the production trim take the fitted step of each corner.
+- The model bench stopped with "ngspice failed" on a good column run: its log check looked for the
+  word "failed", which ngspice also prints ("Dynamic gmin stepping failed") when one method of
+  finding the operating point gives way to the next. Fix: the check looks for errors and aborts only, and every figure is read
+  through the measure checks, which fail on a failed measure.
+
+Logic flow
+----------
+
+- After global route the stock flow writes the clock again from its period alone, so en became a
+  50% clock (62.5 us high) in the routed and final SDC. No path of the trim logic uses en's falling
+  edge, so slack did not move. Fix: the SDC is read again after global route
+  (``flow/restore_clock.tcl``), and the final SDC keeps the 8 us window.

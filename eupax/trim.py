@@ -5,12 +5,15 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import figures
+from . import figures, model
 
 # Each gain comes from two flat-field levels in one transient of three lines (an unmeasured line,
 # then one line at each level), on the analog column with the logic's outputs held at the code's
 # levels: the co-simulated logic does not survive a reset between transients. The code is searched
-# on transistors until the model exists.
+# on the real-number model, whose coefficients come from DC runs of the pixel, the amplifier and
+# the DAC at the search conditions, and each code that the model picks is confirmed on transistors.
+# The mirror and the memory keep the model's typical coefficients there, because both cancel from
+# a gain over the code-16 gain.
 
 ROOT = Path(__file__).resolve().parent.parent
 SEARCH_TEMP = 27.0
@@ -18,7 +21,8 @@ SEARCH_VDD = 1.8
 LEVELS = (0.2, 0.8)  # flat fields, in parts of full-scale light
 CODES = range(32)
 CENTRE = 16
-SEARCH_STEPS = 3
+CONFIRMATIONS = 2  # transistor runs after the first confirmation, at most
+OFFSET_SPAN = 0.03  # V, the Vsd offset that a sample's gain error is searched over
 
 
 @dataclass(frozen=True)
@@ -32,30 +36,45 @@ class SimulationFailed(Exception):
     pass
 
 
-def first_code(reference_gain, gain, vsd_mv):
-    """Code expected to bring the gain to the reference, for a gain proportional to Vsd and 1 mV a code."""
-    if reference_gain <= 0 or gain <= 0:
+def solve_offset(relative_gain, ratio, code=CENTRE, span=OFFSET_SPAN, steps=40):
+    """Vsd offset at which the model's relative gain at code equals ratio, by bisection.
+
+    relative_gain(code, offset) falls as the offset grows, because the offset is taken from Vsd."""
+    if ratio <= 0:
         raise ValueError("gains must be positive")
-    return min(max(CENTRE + round((reference_gain / gain - 1) * vsd_mv), CODES[0]), CODES[-1])
+    low, high = -span, span
+    if not relative_gain(code, high) <= ratio <= relative_gain(code, low):
+        raise ValueError(f"a gain {ratio:.4f} times the reference lies outside the model's reach")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if relative_gain(code, middle) > ratio:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
-def search(measure, reference_gain, vsd_mv):
-    """Code whose gain lies nearest the reference, from the first guess and up to SEARCH_STEPS moves.
+def model_code(relative_gain, offset):
+    """Code whose modelled gain at this offset lies nearest the reference."""
+    return min(CODES, key=lambda code: abs(relative_gain(code, offset) - 1))
 
-    measure(code) returns the column's gain at that code. Returns (code, gain, {code: gain})."""
+
+def search(measure, relative_gain, reference_gain):
+    """Code from the model, confirmed on transistors.
+
+    measure(code) is the sample's gain on transistors, and relative_gain(code, offset) the model's
+    gain over its own code-16 gain with the Vsd offset taken from the loop. The sample's offset is
+    found from its code-16 gain; after each transistor run it is found again from the code just run,
+    and the search ends once the model picks a code already measured. Returns (code, gain, {code: gain})."""
     found = {CENTRE: measure(CENTRE)}
-    code = first_code(reference_gain, found[CENTRE], vsd_mv)
-    for _ in range(SEARCH_STEPS):
-        if code not in found:
-            found[code] = measure(code)
-        # gain rises with code; move one code toward the reference and stop once it is bracketed
-        below = [known for known, gain in found.items() if gain <= reference_gain]
-        above = [known for known, gain in found.items() if gain >= reference_gain]
-        if below and above and min(above) - max(below) <= 1:
+    offset = solve_offset(relative_gain, found[CENTRE] / reference_gain)
+    code = model_code(relative_gain, offset)
+    for _ in range(1 + CONFIRMATIONS):
+        if code in found:
             break
-        code = code + 1 if found[code] < reference_gain else code - 1
-        if code not in CODES:
-            break
+        found[code] = measure(code)
+        offset = solve_offset(relative_gain, found[code] / reference_gain, code=code)
+        code = model_code(relative_gain, offset)
     best = min(found, key=lambda known: abs(found[known] / reference_gain - 1))
     return best, found[best], found
 
@@ -110,7 +129,9 @@ def deck(header, netlist, conditions, code, vref1, vref2, vrst):
             f"let tshs = tfirst + {index - 1} * tstep + 3.5u",
             f"let trd0 = tfirst + {index - 1} * tstep + 6.3u",
             f"let trd1 = tfirst + {index - 1} * tstep + 7.4u",
+            f"let tshr = tfirst + {index - 1} * tstep + 5.89u",
             f"meas tran pd_shs_{index} find v(pd) at=$&tshs",
+            f"meas tran pd_shr_{index} find v(pd) at=$&tshr",
             f"meas tran iout_{index} avg iout from=$&trd0 to=$&trd1",
         ]
     lines += [".endc", ".end", ""]
@@ -124,6 +145,7 @@ class Column:
         self.folder, self.header, self.netlist = Path(folder), header, netlist
         self.vref1, self.vref2, self.vrst = vref1, vref2, vrst
         self.runs = 0
+        self.levels = None
 
     def gain(self, conditions, code):
         self.runs += 1
@@ -135,21 +157,60 @@ class Column:
         text = log.read_text(errors="replace")
         if done.returncode != 0 or "Error" in text or "aborted" in text:
             raise SimulationFailed(f"ngspice failed in {log}")
-        values = figures.read(log, ["pd_shs_1", "pd_shs_2", "iout_1", "iout_2"])
+        values = figures.read(log, ["pd_shs_1", "pd_shr_1", "pd_shs_2", "pd_shr_2", "iout_1", "iout_2"])
         swing = values["pd_shs_1"] - values["pd_shs_2"]
         if swing < 0.1:
             raise SimulationFailed(f"the flat fields of {log} are {swing:.3f} V apart")
+        self.levels = [(values["pd_shs_1"], values["pd_shr_1"]), (values["pd_shs_2"], values["pd_shr_2"])]
         return (values["iout_2"] - values["iout_1"]) / swing
 
 
-def trim(column, corner, vsd_mv):
-    """Figures of one sample: the code found at 27 C and 1.8 V, and its gain held at the corner."""
+class ModelGain:
+    """The model's flat-field gain over its own code-16 gain, at a code and a Vsd offset."""
+
+    def __init__(self, folder, coefficients, levels, vref1, vref2):
+        self.folder, self.coefficients, self.levels = folder, coefficients, levels
+        self.vref1, self.vref2 = vref1, vref2
+        self.known = {}
+        self.runs = 0
+
+    def gain(self, code, offset):
+        if (code, offset) not in self.known:
+            self.runs += 1
+            coefficients = {**self.coefficients, "vos0": self.coefficients["vos0"] + offset}
+            lines = model.model_lines(self.folder, coefficients, self.levels, code=code, vref1=self.vref1, vref2=self.vref2)
+            swing = self.levels[0][0] - self.levels[1][0]
+            self.known[code, offset] = (lines[1] - lines[0]) / swing
+        return self.known[code, offset]
+
+    def __call__(self, code, offset):
+        return self.gain(code, offset) / self.gain(CENTRE, 0.0)
+
+
+def search_model(folder, header, netlist, levels, vref1, vref2):
+    """The model at the search conditions, from DC runs of the mismatch-free blocks."""
+    bench = model.Bench(folder, header, netlist, temp=SEARCH_TEMP, vdd=SEARCH_VDD, mismatch=False)
+    coefficients, _ = model.pixel_coefficients(bench, vref2)
+    coefficients.update(model.loop_coefficients(bench))
+    coefficients.update(model.dac_coefficients(bench)[0])
+    return ModelGain(folder, coefficients, levels, vref1, vref2)
+
+
+def trim(column, relative_model, corner):
+    """Figures of one sample: the code found at 27 C and 1.8 V, and its gain held at the corner.
+
+    relative_model(levels) gives the model's relative gain for the flat fields' pd levels. At a
+    corner that is itself the search condition, the searched gains are the held ones."""
     search_plain = Conditions(SEARCH_TEMP, SEARCH_VDD, mismatch=False)
     search_sample = Conditions(SEARCH_TEMP, SEARCH_VDD, mismatch=True)
     reference = column.gain(search_plain, CENTRE)
-    code, searched_gain, found = search(lambda code: column.gain(search_sample, code), reference, vsd_mv)
-    held = column.gain(Conditions(corner.temp, corner.vdd, mismatch=True), code)
-    corner_reference = column.gain(Conditions(corner.temp, corner.vdd, mismatch=False), CENTRE)
+    relative_gain = relative_model(column.levels)
+    code, searched_gain, found = search(lambda code: column.gain(search_sample, code), relative_gain, reference)
+    if corner == search_sample:
+        held, corner_reference = searched_gain, reference
+    else:
+        held = column.gain(corner, code)
+        corner_reference = column.gain(Conditions(corner.temp, corner.vdd, mismatch=False), CENTRE)
     return {
         "gain_dev_pct": 100 * abs(held / corner_reference - 1),
         "trim_code": code,
@@ -158,6 +219,8 @@ def trim(column, corner, vsd_mv):
         "sample_gain_ua_per_v": held * 1e6,
         "reference_gain_ua_per_v": corner_reference * 1e6,
         "transistor_runs": column.runs,
+        "confirmations": len(found) - 1,
+        "model_runs": relative_gain.runs,
     }
 
 
@@ -169,17 +232,19 @@ def environment(name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="production trim of one column on transistors")
+    parser = argparse.ArgumentParser(description="production trim of one column, searched on the model, confirmed on transistors")
     parser.add_argument("--vref1", type=float, default=1.478, help="mid gain: Vsd 72 mV below vref2")
     args = parser.parse_args(argv)
+
     def compute():
         vref2 = float(environment("SIGNOFF_VREF2"))
-        column = Column(environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                        args.vref1, vref2, float(environment("SIGNOFF_VRST")))
+        folder, header, netlist = environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+        column = Column(folder, header, netlist, args.vref1, vref2, float(environment("SIGNOFF_VRST")))
         corner = Conditions(float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VDD")), mismatch=True)
-        return trim(column, corner, (vref2 - args.vref1) * 1e3)
+        return trim(column, lambda levels: search_model(folder, header, netlist, levels, args.vref1, vref2), corner)
 
-    return figures.report(compute, (SimulationFailed,))
+    return figures.report(compute, (SimulationFailed, model.SimulationFailed))
+
 
 if __name__ == "__main__":
     sys.exit(main())

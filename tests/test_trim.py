@@ -2,57 +2,113 @@ import pytest
 
 from eupax import trim
 
-VSD_MV = 72.0
+VSD = 0.072
+REFERENCE = 10e-6
 
 
-def column(error, step=1.0):
-    """Gain of a column against code: proportional to Vsd, with a gain error common to every code."""
+def relative_model(step=1e-3):
+    """The model's gain over its code-16 gain: proportional to Vsd, less the offset."""
+    def relative_gain(code, offset):
+        return (VSD + step * (code - 16) - offset) / VSD
+    relative_gain.runs = 0
+    return relative_gain
+
+
+def column(error, step=1e-3):
+    """A sample's gain on transistors against code, with a gain error common to every code."""
     def gain(code):
-        return 10e-6 * (1 + error) * (VSD_MV + step * (code - 16)) / VSD_MV
+        return REFERENCE * (1 + error) * (VSD + step * (code - 16)) / VSD
     return gain
+
+
+def offset_column(offset, step=1e-3):
+    """A sample whose loop takes offset (V) from Vsd, the error that the model's search assumes."""
+    def gain(code):
+        return REFERENCE * (VSD + step * (code - 16) - offset) / VSD
+    return gain
+
+
+def nearest(gain):
+    return min(trim.CODES, key=lambda code: abs(gain(code) / REFERENCE - 1))
 
 
 @pytest.mark.parametrize("error", [0.03, -0.03, 0.1, -0.1, 0.0])
 def test_search_finds_nearest_code(error):
     gain = column(error)
-    code, found_gain, found = trim.search(gain, 10e-6, VSD_MV)
-    best = min(range(32), key=lambda candidate: abs(gain(candidate) / 10e-6 - 1))
-    assert code == best
+    code, found_gain, found = trim.search(gain, relative_model(), REFERENCE)
+    assert code == nearest(gain)
     assert found_gain == gain(code)
-    assert abs(found_gain / 10e-6 - 1) <= 0.5 / VSD_MV * 1.01 + 1e-9
+    assert abs(found_gain / REFERENCE - 1) <= 0.5e-3 / VSD * 1.01 + 1e-9
+
+
+@pytest.mark.parametrize("offset", [3.3e-3, -3.3e-3, 7.6e-3])
+def test_a_true_model_needs_one_confirmation(offset):
+    gain = offset_column(offset)
+    code, _, found = trim.search(gain, relative_model(), REFERENCE)
+    assert code == nearest(gain)
+    assert len(found) == 2
 
 
 def test_high_gain_takes_a_lower_code():
-    assert trim.search(column(0.05), 10e-6, VSD_MV)[0] < 16
-    assert trim.search(column(-0.05), 10e-6, VSD_MV)[0] > 16
+    assert trim.search(column(0.05), relative_model(), REFERENCE)[0] < 16
+    assert trim.search(column(-0.05), relative_model(), REFERENCE)[0] > 16
 
 
-def test_first_guess_known():
-    # 3% high: 72 mV x (1/1.03 - 1) is -2.1 mV, so code 14
-    assert trim.first_code(10e-6, 10.3e-6, VSD_MV) == 14
-    assert trim.first_code(10.3e-6, 10e-6, VSD_MV) == 18
+def test_offset_known():
+    # 3% low at code 16 is 2.16 mV taken from 72 mV
+    offset = trim.solve_offset(relative_model(), 0.97)
+    assert offset == pytest.approx(2.16e-3, abs=1e-6)
+    assert trim.solve_offset(relative_model(), 1.03) == pytest.approx(-2.16e-3, abs=1e-6)
+    assert trim.model_code(relative_model(), 2.16e-3) == 18
 
 
-def test_search_with_a_short_step_still_converges():
-    # the real step is 0.8 mV, so the first guess falls short and the search walks on
-    gain = column(0.08, step=0.8)
-    code, _, found = trim.search(gain, 10e-6, VSD_MV)
-    assert code == min(range(32), key=lambda candidate: abs(gain(candidate) / 10e-6 - 1))
-    assert len(found) <= 2 + trim.SEARCH_STEPS
+@pytest.mark.parametrize("error", [0.12, -0.12])
+def test_a_model_with_a_long_step_still_converges(error):
+    # the model's step is 1.1 mV against the column's 1 mV, so the first pick overshoots
+    gain = column(error)
+    code, _, found = trim.search(gain, relative_model(step=1.1e-3), REFERENCE)
+    assert code == nearest(gain)
+    assert len(found) <= 2 + trim.CONFIRMATIONS
 
 
 def test_range_is_clamped():
-    assert trim.first_code(10e-6, 20e-6, VSD_MV) == 0
-    assert trim.first_code(20e-6, 10e-6, VSD_MV) == 31
-    code, _, _ = trim.search(column(-0.4), 10e-6, VSD_MV)
+    code, _, _ = trim.search(offset_column(20e-3), relative_model(), REFERENCE)
     assert code == 31
+    code, _, _ = trim.search(offset_column(-20e-3), relative_model(), REFERENCE)
+    assert code == 0
 
 
-def test_bad_gain_fails():
+def test_out_of_reach_fails():
     with pytest.raises(ValueError):
-        trim.first_code(10e-6, 0.0, VSD_MV)
+        trim.solve_offset(relative_model(), 2.0)
     with pytest.raises(ValueError):
-        trim.first_code(-1e-6, 10e-6, VSD_MV)
+        trim.solve_offset(relative_model(), 0.0)
+
+
+class FakeColumn:
+    def __init__(self, error):
+        self.runs = 0
+        self.levels = [(0.55, 0.65), (0.25, 0.65)]
+        self.error = error
+
+    def gain(self, conditions, code):
+        self.runs += 1
+        error = self.error if conditions.mismatch else 0.0
+        drift = 1.0 if conditions.temp == trim.SEARCH_TEMP else 1.2
+        return drift * column(error)(code)
+
+
+def test_search_corner_reuses_its_runs():
+    figures = trim.trim(FakeColumn(0.04), lambda levels: relative_model(), trim.Conditions(27.0, 1.8, True))
+    assert figures["transistor_runs"] == 3
+    assert figures["gain_dev_pct"] == pytest.approx(abs(figures["search_dev_pct"]))
+
+
+def test_other_corner_holds_the_code():
+    figures = trim.trim(FakeColumn(0.04), lambda levels: relative_model(), trim.Conditions(-20.0, 1.71, True))
+    assert figures["transistor_runs"] == 5
+    assert figures["gain_dev_pct"] == pytest.approx(abs(figures["search_dev_pct"]), abs=1e-9)
+    assert figures["untrimmed_dev_pct"] == pytest.approx(4.0)
 
 
 def test_outside_signoff_fails(monkeypatch, capsys):

@@ -129,8 +129,13 @@ Mismatch: the trimmed gain takes 20 fixed-seed samples at each corner, and the g
 
 Everything not met or not built stands in `signoff/pending` with its reason. The project's Design
 review and Design failures notes (`doc/`) give the cases examined and the runs that cover them.
-`doc/transfer.png` shows the transfer and its INL at mid gain (tt, the column with its four drawn
-blocks extracted; `make plots`).
+`make plots` runs the loop, settle, noise and linearity benches at tt with the four drawn blocks
+extracted, and the linearity bench again at the lowest and highest settings (`--at`). From these
+runs `doc/loop.png` shows the loop gain at the loop bench's five operating points,
+`doc/settle.png` Vsd after enable at the same points, `doc/noise.png` the read-noise terms at
+highest gain, dark and full scale, and `doc/transfer.png` the transfer and its INL at the three
+settings. `doc/tables.py` prints the result tables of a finished `make test` run as
+reStructuredText (`python3 doc/tables.py build/signoff --commit COMMIT`).
 
 ## Line timing
 

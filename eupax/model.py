@@ -296,10 +296,11 @@ class Bench:
             body,
             ".end", ""])
         (self.folder / f"{name}.sp").write_text(deck)
-        log = self.folder / f"{name}.log"
-        with log.open("w") as output:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
+        # Notes on stderr would otherwise cut into printed figures, so each stream has its file.
+        log, notes = self.folder / f"{name}.log", self.folder / f"{name}.err"
+        with log.open("w") as output, notes.open("w") as errors:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=output, stderr=errors)
+        text = log.read_text(errors="replace") + notes.read_text(errors="replace")
         if done.returncode != 0 or "Error" in text or "aborted" in text:
             raise SimulationFailed(f"ngspice failed in {log}")
         return log

@@ -151,10 +151,11 @@ class Column:
         self.runs += 1
         name = f"gain{self.runs:02d}"
         (self.folder / f"{name}.sp").write_text(deck(self.header, self.netlist, conditions, code, self.vref1, self.vref2, self.vrst))
-        log = self.folder / f"{name}.log"
-        with log.open("w") as output:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
+        # Notes on stderr would otherwise cut into printed figures, so each stream has its file.
+        log, notes = self.folder / f"{name}.log", self.folder / f"{name}.err"
+        with log.open("w") as output, notes.open("w") as errors:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=output, stderr=errors)
+        text = log.read_text(errors="replace") + notes.read_text(errors="replace")
         if done.returncode != 0 or "Error" in text or "aborted" in text:
             raise SimulationFailed(f"ngspice failed in {log}")
         values = figures.read(log, ["pd_shs_1", "pd_shr_1", "pd_shs_2", "pd_shr_2", "iout_1", "iout_2"])

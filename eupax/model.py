@@ -459,6 +459,7 @@ def agreement():
     measured = [lines["iout_1"], lines["iout_2"]]
     return {
         "current_error_pct": signal_error_pct(modelled, measured),
+        "output_error_pct": 100 * abs(modelled[1] / measured[1] - 1),
         "signal_transistor_ua": 1e6 * (measured[1] - measured[0]),
         "signal_model_ua": 1e6 * (modelled[1] - modelled[0]),
         "dark_transistor_ua": 1e6 * measured[0],

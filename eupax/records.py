@@ -191,6 +191,10 @@ def trimmed_columns(folder, nominal_search, nominal_corner, draws, pull, rng):
     return record
 
 
+def judged(corner, record, value, limit, met):
+    return (corner, record, f"{value:.3g}", limit, "met" if met else "missed")
+
+
 def table(rows, header):
     widths = [max(len(str(row[index])) for row in rows + [header]) for index in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
@@ -219,7 +223,7 @@ def main(argv=None):
 def records(models, blocks, commit):
     nominal = corner_coefficients(models)
     rng = numpy.random.default_rng(SEED)
-    transfer_rows, trim_rows, setting_rows, offset_rows = [], [], [], []
+    transfer_rows, trim_rows, setting_rows, offset_rows, limit_rows = [], [], [], [], []
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
         for corner, coefficients in nominal.items():
@@ -229,6 +233,9 @@ def records(models, blocks, commit):
             for (setting, code), (gain, inl, _) in found.items():
                 transfer_rows.append((corner, setting, code, f"{1e6 * gain:.3f}", f"{inl:.2f}"))
             transfer_rows.append((corner, "ratio", 16, f"{ratio:.2f}", ""))
+            worst_inl = max(inl for _, inl, _ in found.values())
+            limit_rows.append(judged(corner, "nonlinearity, worst setting and code", worst_inl, "at most 2.5 % FS", worst_inl <= 2.5))
+            limit_rows.append(judged(corner, "gain ratio, highest over lowest", ratio, "at least 8", ratio >= 8))
 
             draws = samples(blocks, corner)
             search_nominal = {**coefficients, **{name: draws[0]["search", "plain"][name] for name in DC_NAMES}}
@@ -236,6 +243,7 @@ def records(models, blocks, commit):
             for name, label in (("untrimmed", "before trim"), ("trimmed", "after trim")):
                 mean, sigma, worst = spread(record[name])
                 trim_rows.append((corner, label, f"{mean:+.2f}", f"{sigma:.2f}", f"{worst:.2f}"))
+            limit_rows.append(judged(corner, "trimmed gain, worst from the mean", worst, "at most 2 %", worst <= 2))
             for setting in ("lowest", "highest"):
                 mean, sigma, worst = spread(record[setting])
                 setting_rows.append((corner, setting, f"{mean:+.2f}", f"{sigma:.2f}", f"{worst:.2f}"))
@@ -248,11 +256,17 @@ def records(models, blocks, commit):
         "Model records",
         "=============",
         "",
-        f"The real-number model with each corner's coefficients from the model bench (blocks extracted, DAC",
-        f"schematic). Trimmed columns: {COLUMNS} a corner, each block's mismatch drawn from "
-        f"{len(draws)} fixed-seed samples of the model_blocks bench (seed {SEED}), trimmed at mid gain",
-        "at 27 C and 1.8 V on the model, held at the corner. The memory's mismatch is not drawn.",
+        "The real-number model, with each corner's coefficients from the model bench (drawn blocks",
+        "extracted, DAC schematic). The trimmed columns are trimmed at mid gain at 27 C and 1.8 V on the",
+        f"model and held at the corner, {COLUMNS} a corner. Each block's mismatch is drawn (seed {SEED})",
+        f"from {len(draws)} fixed-seed samples of the model_blocks bench. The memory's mismatch is not drawn.",
         "",
+        "Against the specification's limits",
+        "----------------------------------",
+        "",
+        "The nonlinearity limit is the specification's at mid gain, applied here to every setting and code.",
+        "",
+        table(limit_rows, ("corner", "record", "value", "limit", "result")),
         "Transfer over the swing (21 levels, dark to full scale)",
         "--------------------------------------------------------",
         "",

@@ -16,7 +16,7 @@ from . import figures
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model/column.sv", ROOT / "model/lines_tb.sv", ROOT / "rtl/trim_logic.sv"]
 VSD_MV = (20, 36, 52, 72, 88, 104, 120, 136)
-PD_LEVELS = numpy.round(numpy.arange(0.10, 0.7001, 0.05), 3)
+PD_LEVELS = numpy.round(numpy.arange(0.0, 0.7001, 0.05), 3)  # V, down to the full-scale pd of ff_hot, where leakage adds 0.1 V
 U0 = 1.15
 MID_VREF1 = 1.478
 SETTINGS_VREF1 = (1.525, 1.478, 1.43)  # lowest, mid and highest Vsd at code 16

@@ -11,7 +11,7 @@ followed were examined again from the specification and the changed plan alone (
 Bench names refer to ``signoff/parts/benches.toml``; the project's own rows on them start with
 ``review_`` (``signoff/eupax.toml`` and ``signoff/schematic.toml``) or ``crossing_``
 (``signoff/crossings.toml``). Results are from the schematic at tt, ss_cold and ff_hot unless a
-row says otherwise; figures on the extracted blocks are in the README.
+row says otherwise; figures on the extracted blocks are in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -107,9 +107,12 @@ row says otherwise; figures on the extracted blocks are in the README.
      - trim and gsel registered on en's rising edge, asynchronous reset to code 16 and x1
      - bench ``column_trim`` (line 6 changes trim and gsel between shs and shr; row
        ``review_gain_through_logic``); bench ``trim_dac`` (rows ``review_register_hold``,
-       ``review_register_reset``); the Icarus reset test and the flow are not built yet
+       ``review_register_reset``); bench ``logic`` (rows ``logic_bench`` and ``logic_reset``,
+       the reset test with en, gsel and trim unknown); bench ``flow`` (the stock OpenROAD flow with
+       en as the clock, slow and fast Liberty, 5% derate)
      - line 6 reads as code 16, x1 (gain within 0.01% of line 2) and line 7 as code 31, x2
-       (within 1.1% of k Vsd) at every corner
+       (within 1.1% of k Vsd) at every corner; no failure and no unknown output in Icarus; setup
+       and hold slack positive, no route violation
    * - 12
      - Single-device sampling switches fail at the ends of the CDS node's range
      - minor
@@ -122,7 +125,9 @@ row says otherwise; figures on the extracted blocks are in the README.
      - the shutter reset is released while the loop runs, so the fall and rise of en cancel
      - bench ``column`` (three whole lines)
      - the pull measured at 120 mV is 28 to 30 mV (bench ``settle``), a little above the 21 to 24 mV
-       of the plan; the model that carries the residual is not built yet
+       of the plan. The model takes pd at the sampling edges, so the residual enters it as the
+       column's dark line shows it: pd 18.9 mV below vrst at the end of shs at tt and 14.5 mV at
+       ss_cold (mid gain, bench ``model``); at ff_hot the diode's leakage adds to it (104 mV)
    * - 14
      - Diode leakage at 85 C moves pd by up to 50 mV over a line
      - minor
@@ -133,20 +138,24 @@ row says otherwise; figures on the extracted blocks are in the README.
      - A column trimmed at mid gain carries its error to the other settings
      - minor
      - the datasheet reports the gain error at each setting after a mid-gain trim, from the model
-     - not built yet (the model)
-     - open
+     - ``make model-records``: 300 columns a corner trimmed on the model (the Model records note)
+     - after a mid-gain trim the lowest setting's gain has a sigma of 1.3 to 1.8% over the corners
+       and the highest 0.3 to 0.4%; both are in the datasheet
    * - 16
      - Budget arithmetic of the plan
      - minor
      - budgets rederived; the search uses the step of the model
-     - the trim search on transistors walks the code until the gain is bracketed
-     - open until the model exists
+     - bench ``trim``: the code is searched on the model, whose DAC step is fitted from the DAC's
+       own taps (1.00 mV a code at tt, 1.11 at ss_cold and 0.89 at ff_hot), and confirmed on
+       transistors
+     - row ``trimmed_gain``
    * - 17
      - 360 transistor transients in the trim row fit CI only at 15 s or less each
      - minor
      - the trim row runs as 60 separate sample runs; the time per transient is recorded
-     - README, CPU time
-     - recorded in the README
+     - the README's run time
+     - the code is searched on the model and confirmed on transistors: 244 gain transients in the
+       CI run of 03eac97 (2.75, 4.65 and 4.8 a sample), against 327 when searched on transistors
    * - 18
      - The output load and the keep-alive were missing from the power count
      - minor
@@ -212,7 +221,7 @@ row says otherwise; figures on the extracted blocks are in the README.
        in halves, the second used at x2; lvt output storage
      - bench ``noise`` (rows ``read_noise``, ``crossing_read_noise``)
      - at most 703 uV rms over the crossings (schematic); the corners, extracted, and the
-       contributions are in the README
+       contributions are in the datasheet
    * - 22
      - Amplifier headroom of 48 mV at sf -20 C 1.71 V against the project's 50 mV
      - minor
@@ -266,7 +275,7 @@ row says otherwise; figures on the extracted blocks are in the README.
      - With en held high across lines the bias lines are never sampled again and droop by
        32 mV/ms at 85 C
      - minor
-     - none: en falls in every line of the line timing; the README states it as a requirement
+     - none: en falls in every line of the line timing; the datasheet states it as a requirement
      - none
      - open as a requirement on the timing
 

@@ -107,7 +107,7 @@ Corners and noise rework
 
 All figures in this section are from the schematic, from ``signoff sim`` runs of single benches
 on working copies while the design was changed; the runs that back the final figures are named in
-the README and in ``doc/crossings.rst``.
+the datasheet and in the Crossings note.
 
 - Nonlinearity at ss_cold read 2.57% of full scale once the line benches ran a leading line. Cause:
   the long-channel Mtr (W 2.8 um, L 2.8 um) alone gives 2.6% at ss_cold, because its slope falls

@@ -8,10 +8,8 @@ import numpy
 
 from . import figures
 
-# The model's coefficients come from runs of the blocks alone, each through the corner's header and
-# netlist: Mtr swept in DC, the amplifier's offset in its loop with the pixel, the DAC's taps, the
-# mirror's ratios and the memory's transfer over a line. The column's own line at mid-scale and
-# mid gain is then compared with the model's, both given the same pd at the sampling edges.
+# The model is given the column's own pd at the sampling edges, so that the pull of en's edges and
+# the diode's leakage, which no block run shows, enter both sides of the comparison alike.
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model/column.sv", ROOT / "model/lines_tb.sv", ROOT / "rtl/trim_logic.sv"]

@@ -9,9 +9,8 @@ import numpy
 
 from . import model
 
-# Records too long for CI, run on the real-number model with the coefficients that the model
-# benches fitted at each corner: the transfer and nonlinearity at every setting, and trimmed
-# columns built from the block coefficients of fixed-seed mismatch samples.
+# A trimmed column takes each block's shift from a mismatch sample chosen at random, because the
+# blocks' mismatch draws are independent, so 30 samples give far more distinct columns.
 
 SETTINGS = {"lowest": (1.525, 0), "mid": (1.478, 0), "highest": (1.43, 1)}  # vref1 and gain2
 CODES = (0, 16, 31)

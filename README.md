@@ -28,8 +28,9 @@ so that columns are trimmed to one gain. Every bias conducts only in the 8 us re
 | mirror | cells/mirror.spice | self-biased cascode nfet mirror, second output gated by gsel | 71.6 x 11.5 um, 823 um2 |
 | cds_memory | cells/cds_memory.spice | signal (pfet lvt) and output (nfet lvt) memories in two halves each, the second used at x2; cascodes, pedestal in shr only, read cascode, park clamp | 102.3 x 93.2 um, 9537 um2 |
 | trim_dac | cells/trim_dac.spice | 32-segment res_high_po string centred on vref1, active-low pfet taps | schematic |
-| trim_logic | rtl/trim_logic.sv | trim and gsel registered on en's rising edge, reset to code 16 and x1 | RTL |
+| trim_logic | rtl/trim_logic.sv | trim and gsel registered on en's rising edge, reset to code 16 and x1 | sky130hd cells by the stock OpenROAD flow (`flow/`), 867 um2 of cells |
 | column | cells/column.spice | the blocks wired with estimated loads on the undrawn wiring between them; the logic runs in d_cosim | not drawn |
+| model | model/column.sv | real-number model of the column for Icarus Verilog, coefficients fitted to block runs at each corner | |
 
 ## Layout
 
@@ -54,12 +55,13 @@ the blocks stacked as drawn.
 
 ## Results
 
-Figures from the CI run of da12d94 on a clean clone (`make test`), at the three corners of the
-specification (tt 1.8 V 27 C; ss 1.71 V -20 C, res and cap high; ff 1.89 V 85 C, res and cap low).
-In `signoff/eupax.toml` the pixel, amplifier, mirror and memory are simulated as extracted from
-their layout, and the DAC as schematic; signoff labels such a mixed run "schematic". The benches
-`pixel` and `cds_memory` take their block alone (extracted). The real-number model does not exist
-yet.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the design, its ports and timing, every
+row at every corner, the crossings, power, area, trim, noise and the model's records. The figures
+below are from the CI run of 03eac97 on a clean clone (`make test`, 1175 s of wall time on 8
+cores), at the three corners of the specification (tt 1.8 V 27 C; ss 1.71 V -20 C, res and cap
+high; ff 1.89 V 85 C, res and cap low). In `signoff/eupax.toml` the pixel, amplifier, mirror and
+memory are simulated as extracted from their layout and the DAC as schematic (signoff labels such
+a mixed run "schematic").
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -73,93 +75,44 @@ yet.
 | Vsd within 1% after enable | at most 1.5 us | 0.744 | 1.05 | 0.746 | settle |
 | Average power | at most 5 uW | 4.27 | | | power |
 | Mirror start-up after power-down | at most 1 us | 0.624 | 0.725 | 0.696 | startup |
-| Model against transistors | at most 3% | not built | | | |
+| Model's CDS signal against the column's, mid-scale, mid gain | at most 3% | 0.426% | 0.121% | 0.492% | model |
+| Logic bench failures, reset test unknown outputs (Icarus) | 0 | 0, 0 | | | logic |
+| Setup and hold slack, worst of slow and fast, 5% derate | at least 0 ns | 96.9, 0.497 | | | flow |
+| Route violations | 0 | 0 | | | flow |
 
-Read noise is an estimate from .noise at the shs, shr and rd operating points, combined with the
-CDS weighting, plus the memories' sampled kT/C; the stretch goal of 400 uV at tt is missed
-(598 uV). Its terms at highest gain, full scale (uV rms at pd, same run):
+Every configuration in `signoff/` ended SIGNOFF PASS in that run. The stretch goal of 400 uV rms
+read noise at tt is missed (598 uV) and is printed; the second column that shares the DAC string is
+not built. Both stand in `signoff/pending`.
 
-| Term | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Mtr | 188 | 140 | 222 |
-| Amplifier, DAC and references (loop) | 316 | 223 | 440 |
-| Mirror, Msel and keep-alive | 308 | 301 | 336 |
-| Memories, with their sampled kT/C | 241 | 226 | 255 |
-| of which sampled kT/C | 158 | 148 | 170 |
-| Read phase (output memory into the ADC) | 263 | 259 | 277 |
-| Other | 16.6 | 16.7 | 15.9 |
-| Total (worse of dark and full scale) | 598 | 528 | 705 |
+`signoff run signoff/eupax.toml --release`, run on the same clone after CI, ended `SIGNOFF PASS
+eupax` (1003 s, release bars on, nothing of signoff's open). No release is cut even so, because the
+project's own pending list still holds a part of the specification, the second column.
 
-The project's own rows (`review_` in `signoff/eupax.toml`, same run):
+Four planted faults are caught in CI, each a patch in `tests/cases/faults/` that signoff applies
+to a copy:
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| `review_trim_through_logic` | at most 5 mV | 0.0555 | 1.69 | 1.87 |
-| `review_gain_through_logic` | at most 5 % | 1.01 | 3.06 | 0.929 |
-| `review_loop_starved` | at least 55 deg | 88.4 | 92.0 | 81.7 |
-| `review_settle_starved` | at most 1.5 us | 0.81 | 0.789 | 0.797 |
-| `review_memory_error` | at most 1 % FS | 0.528 | 0.8 | 0.597 |
-| `review_signal_memory_dark` | at least 1 uA | 1.58 | 1.57 | 1.59 |
-| `review_dac_centre` | at most 0.1 mV | 2.52e-05 | 2.12e-05 | 7.42e-05 |
-| `review_dac_settle` | at most 1.0 us | 0.24 | 0.252 | 0.23 |
-| `review_register_hold` | at most 0.1 mV | 9.34e-09 | 1.4e-08 | 5.94e-09 |
-| `review_register_reset` | at most 0.1 mV | 2.52e-05 | 2.12e-05 | 7.42e-05 |
-| `review_pixel_inl` | at most 2.0 % FS | 0.95 | 0.912 | 1.13 |
-| `review_lag` | at most 0.1 % FS | 0.0571 | 0.0829 | 0.0395 |
-| `review_second_line` | at most 0.1 % FS | 0.0249 | 0.0429 | 0.00812 |
-
-Rows on the schematic alone (`signoff/schematic.toml`, same CI run):
-
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| `review_mtr_triode` | at least 0 mV | 316 | 147 | 490 |
-| `review_amp_headroom` | at least 50 mV | 299 | 230 | 204 |
-| `review_amp_headroom_high` | at least 50 mV | 173 | 101 | 204 |
-| `review_msel_gate` | at least 0.3 V | 0.833 | 0.673 | 1.01 |
-
-The crossings of the specification's ranges (ss -20 C 1.71 V passives low, ff 85 C 1.71 V, fs 85 C
-1.71 V, sf -20 C 1.71 V, fs -20 C 1.71 V, ff 85 C 1.89 V passives high) are run on the schematic:
-their rows (`crossing_` in `signoff/crossings.toml`) in CI, and each block's shortest bench in the
-table of `doc/crossings.rst` (`make crossings`, outside CI). Every case there is met; read noise is
-at most 703 uV rms and the column's nonlinearity at most 1.75% FS (fs -20 C).
-
-Mismatch: the trimmed gain takes 20 fixed-seed samples at each corner, and the gain ratio at code
-16, untrimmed, ten samples at ff_hot, where it is lowest: 9.02 to 10.7 (row
-`review_gain_ratio_mismatch`, at least 8).
-
-Everything not met or not built stands in `signoff/pending` with its reason. The project's Design
-review and Design failures notes (`doc/`) give the cases examined and the runs that cover them.
-`make plots` runs the loop, settle, noise and linearity benches at tt with the four drawn blocks
-extracted, and the linearity bench again at the lowest and highest settings (`--at`). From these
-runs `doc/loop.png` shows the loop gain at the loop bench's five operating points,
-`doc/settle.png` Vsd after enable at the same points, `doc/noise.png` the read-noise terms at
-highest gain, dark and full scale, and `doc/transfer.png` the transfer and its INL at the three
-settings. `doc/tables.py` prints the result tables of a finished `make test` run as
-reStructuredText (`python3 doc/tables.py build/signoff --commit COMMIT`).
-
-## Line timing
-
-- Discard the first line after power-up: it reads 21% of full scale low at lowest gain, code 0, and
-  4.5% low at highest gain (tt); the second line is within 0.043% of a settled line at every
-  corner (row `review_second_line`).
-- After a change of gsel the first line at the new setting read within 0.01% of a settled line at
-  mid-scale light (tt, schematic); dark was not run.
-- en must fall in every line. With en held high across lines the amplifier's bias lines are never
-  sampled again, and they droop by about 32 mV/ms at 85 C.
-- A dark line after a full-scale line reads at most 0.083% of full scale high (row `review_lag`).
+| Fault | Caught by |
+|---|---|
+| The Miller nulling resistor returned to vss | crossing row of Vsd settling (`signoff/crossings.toml`) |
+| A missing via on the pixel's col pin | LVS of the pixel (`signoff/pixel.toml`) |
+| The DAC string with half its current, so the model's DAC step halves | row `review_trim_through_logic` |
+| The trim register clocked on en's falling edge | row `logic_bench` |
 
 ## Run time
 
-A whole CI run from a clean clone took 1396 s of wall time on 8 cores; the column's
-configuration took 1204 s of it, most of it the 60 trim samples, each five or six gain
-measurements of two single-line transients on the extracted column.
+The CI run of 03eac97 took 1175 s of wall time on 8 cores, 902 s of it the rows of the column's
+configuration. The trim row is the largest part: the code is now searched on the model and
+confirmed on transistors, and its 60 sample runs took 244 gain measurements on the extracted column
+(2.75, 4.65 and 4.8 a sample at tt, ss_cold and ff_hot), against 327 when the code was searched on
+transistors (the CI run of e96eacd). The sum of the sample runs' times fell from 9015 s to 4469 s,
+though the earlier run shared the machine with another bench.
 
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on these machines, with ngspice 45
-(d_cosim and Icarus Verilog), Magic, netgen and KLayout, and the SKY130 kit under `$PDK_ROOT`. Only
-a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is
-on the pending list.
+(d_cosim and Icarus Verilog), Magic, netgen, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts
+in `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF
+PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
 Run the whole column at typical and print its figures:
 
@@ -170,9 +123,11 @@ every configuration in `signoff/`, the spread of the trimmed samples, and the pe
 
     make test
 
-`make BENCH` runs one bench at one corner (`CORNER=ss_cold make loop`), `make layout` draws the
-blocks, `make crossings` runs the crossings and writes their table, `make plots` redraws the PNGs,
-`make tables` rebuilds the gm/ID tables in `sizing/tables/` from ngspice sweeps, and
-`make pixel-regular` repeats the recorded run of the regular-Vt transconductor. Benches are plain
-ngspice decks in `benches/`; the measurements they hand to Python are in `eupax/`, with their tests
-in `tests/`.
+`make BENCH` runs one bench at one corner (`CORNER=ss_cold make loop`), `make logic` the logic's
+Icarus benches, `make flow` the OpenROAD flow of the trim logic, `make model-records` the model's
+records (the Model records note), `make layout` draws the blocks, `make crossings` runs the
+crossings and writes their table, `make plots` redraws the PNGs, `make tables` rebuilds the gm/ID
+tables in `sizing/tables/` from ngspice sweeps, and `make pixel-regular` repeats the recorded run of
+the regular-Vt transconductor. `python3 doc/tables.py build/signoff --commit COMMIT` prints the
+result tables of a finished `make test` run, which the datasheet includes. Benches are plain ngspice decks in
+`benches/`; the measurements they hand to Python are in `eupax/`, with their tests in `tests/`.

@@ -210,6 +210,11 @@ Model and trim
   word "failed", which ngspice also prints ("Dynamic gmin stepping failed") when one method of
   finding the operating point gives way to the next. Fix: the check looks for errors and aborts only, and every figure is read
   through the measure checks, which fail on a failed measure.
+- The first run of ``make model-records`` failed in every mismatch sample at ss_cold and ff_hot and
+  in 4 of 30 at tt: "dac_24 is not printed". ngspice's notes on stderr, written to the same log as
+  its printed values, had cut into the line ``dac_24 = -7.413...``. Fix: each ngspice and Icarus
+  run of the model, trim and logic benches writes stderr to a file of its own, and the log check
+  reads both.
 
 Logic flow
 ----------

@@ -293,15 +293,21 @@ class Bench:
             f'.include "{ROOT}/benches/common/sources.inc"',
             body,
             ".end", ""])
-        (self.folder / f"{name}.sp").write_text(deck)
-        # Notes on stderr would otherwise cut into printed figures, so each stream has its file.
-        log, notes = self.folder / f"{name}.log", self.folder / f"{name}.err"
-        with log.open("w") as output, notes.open("w") as errors:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=output, stderr=errors)
-        text = log.read_text(errors="replace") + notes.read_text(errors="replace")
-        if done.returncode != 0 or "Error" in text or "aborted" in text:
-            raise SimulationFailed(f"ngspice failed in {log}")
-        return log
+        return run_deck(self.folder, name, deck)
+
+
+def run_deck(folder, name, deck):
+    """Run one deck in ngspice in folder; its log, or SimulationFailed."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    # Notes on stderr would otherwise cut into printed figures, so each stream has its file.
+    log, notes = folder / f"{name}.log", folder / f"{name}.err"
+    with log.open("w") as output, notes.open("w") as errors:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output, stderr=errors)
+    text = log.read_text(errors="replace") + notes.read_text(errors="replace")
+    if done.returncode != 0 or "Error" in text or "aborted" in text:
+        raise SimulationFailed(f"ngspice failed in {log}")
+    return log
 
 
 def pixel_coefficients(bench, vref2):
@@ -356,19 +362,19 @@ def memory_point(bench, name, gain2, reset_ua, signal_ua, adc_v=0.9):
 
 
 def memory_coefficients(bench, reset_ua, full_ua):
-    found = {}
-    for setting, gain2 in ((1, 0), (2, 1)):
-        steps, outputs = [], []
-        for index, signal_ua in enumerate((reset_ua, (reset_ua + full_ua) / 2, full_ua)):
-            step, output = memory_point(bench, f"memory_x{setting}_{index}", gain2, reset_ua, signal_ua)
-            steps.append(step)
-            outputs.append(output)
-        offset, slope = fit_line(steps, outputs)
-        found[f"i_ped{setting}"], found[f"mem_gain{setting}"] = offset, slope
+    found, outputs = {}, {}
     mid = (reset_ua + full_ua) / 2
+    for setting, gain2 in ((1, 0), (2, 1)):
+        steps = []
+        for index, signal_ua in enumerate((reset_ua, mid, full_ua)):
+            step, outputs[setting, index] = memory_point(bench, f"memory_x{setting}_{index}", gain2, reset_ua, signal_ua)
+            steps.append(step)
+        offset, slope = fit_line(steps, [outputs[setting, index] for index in range(3)])
+        found[f"i_ped{setting}"], found[f"mem_gain{setting}"] = offset, slope
+
+    # output conductance: the x1 mid-scale point again, with the ADC input 0.1 V lower
     _, low = memory_point(bench, "memory_adc_low", 0, reset_ua, mid, adc_v=0.8)
-    _, high = memory_point(bench, "memory_adc_high", 0, reset_ua, mid, adc_v=0.9)
-    found["g_out"] = (high - low) / 0.1
+    found["g_out"] = (outputs[1, 1] - low) / 0.1
     return found
 
 
@@ -406,10 +412,7 @@ def model_lines(folder, coefficients, levels, code=16, vref1=MID_VREF1, gain2=0,
 
 def fit(bench, vref2):
     """Every coefficient of the model at the bench's conditions, and the pixel fit's residual."""
-    coefficients, residual = pixel_coefficients(bench, vref2)
-    coefficients.update(loop_coefficients(bench))
-    coefficients.update(dac_coefficients(bench)[0])
-    coefficients.update(mirror_coefficients(bench))
+    coefficients, residual = block_coefficients(bench, vref2)
 
     # memory points at the mid-gain dark and full-scale currents of this corner
     def current(level):
@@ -473,12 +476,13 @@ def agreement():
 
 
 def block_coefficients(bench, vref2):
-    """The model's DC coefficients, without the memory's, which needs transients."""
-    coefficients, _ = pixel_coefficients(bench, vref2)
+    """The model's DC coefficients, without the memory's, which needs transients, and the pixel
+    fit's residual."""
+    coefficients, residual = pixel_coefficients(bench, vref2)
     coefficients.update(loop_coefficients(bench))
     coefficients.update(dac_coefficients(bench)[0])
     coefficients.update(mirror_coefficients(bench))
-    return coefficients
+    return coefficients, residual
 
 
 def blocks():
@@ -492,7 +496,7 @@ def blocks():
         for draw, mismatch in (("sample", True), ("plain", False)):
             place = folder / f"{condition}_{draw}"
             place.mkdir(exist_ok=True)
-            coefficients = block_coefficients(Bench(place, header, netlist, temp=temp, vdd=vdd, mismatch=mismatch), vref2)
+            coefficients, _ = block_coefficients(Bench(place, header, netlist, temp=temp, vdd=vdd, mismatch=mismatch), vref2)
             write_coefficients(folder / f"blocks_{condition}_{draw}.txt", coefficients)
             found[condition, draw] = coefficients
     sample, plain = found["corner", "sample"], found["corner", "plain"]

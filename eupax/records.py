@@ -194,6 +194,10 @@ def judged(corner, record, value, limit, met):
     return (corner, record, f"{value:.3g}", limit, "met" if met else "missed")
 
 
+def section(title, text, rows, header):
+    return "\n".join([title, "-" * len(title), "", *([text, ""] if text else []), table(rows, header)])
+
+
 def table(rows, header):
     widths = [max(len(str(row[index])) for row in rows + [header]) for index in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
@@ -260,28 +264,17 @@ def records(models, blocks, commit):
         f"model and held at the corner, {COLUMNS} a corner. Each block's mismatch is drawn (seed {SEED})",
         f"from {len(draws)} fixed-seed samples of the model_blocks bench. The memory's mismatch is not drawn.",
         "",
-        "Against the specification's limits",
-        "----------------------------------",
-        "",
-        "The nonlinearity limit is the specification's at mid gain, applied here to every setting and code.",
-        "",
-        table(limit_rows, ("corner", "record", "value", "limit", "result")),
-        "Transfer over the swing (21 levels, dark to full scale)",
-        "--------------------------------------------------------",
-        "",
-        table(transfer_rows, ("corner", "setting", "code", "gain (uA/V)", "INL (% FS)")),
-        "Gain at mid gain against the mismatch-free column (%)",
-        "-----------------------------------------------------",
-        "",
-        table(trim_rows, ("corner", "", "mean", "sigma", "worst from mean")),
-        "Gain error at the other settings after a mid-gain trim (%)",
-        "----------------------------------------------------------",
-        "",
-        table(setting_rows, ("corner", "setting", "mean", "sigma", "worst from mean")),
-        "Dark output against the mismatch-free column (nA)",
-        "-------------------------------------------------",
-        "",
-        table(offset_rows, ("corner", "", "mean", "sigma", "worst from mean")),
+        section("Against the specification's limits",
+                "The nonlinearity limit is the specification's at mid gain, applied here to every setting and code.",
+                limit_rows, ("corner", "record", "value", "limit", "result")),
+        section("Transfer over the swing (21 levels, dark to full scale)", None,
+                transfer_rows, ("corner", "setting", "code", "gain (uA/V)", "INL (% FS)")),
+        section("Gain at mid gain against the mismatch-free column (%)", None,
+                trim_rows, ("corner", "", "mean", "sigma", "worst from mean")),
+        section("Gain error at the other settings after a mid-gain trim (%)", None,
+                setting_rows, ("corner", "setting", "mean", "sigma", "worst from mean")),
+        section("Dark output against the mismatch-free column (nA)", None,
+                offset_rows, ("corner", "", "mean", "sigma", "worst from mean")),
     ])
 
 

@@ -1,6 +1,5 @@
 import argparse
 import os
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -32,8 +31,7 @@ class Conditions:
     mismatch: bool
 
 
-class SimulationFailed(Exception):
-    pass
+SimulationFailed = model.SimulationFailed
 
 
 def solve_offset(relative_gain, ratio, code=CENTRE, span=OFFSET_SPAN, steps=40):
@@ -150,14 +148,7 @@ class Column:
     def gain(self, conditions, code):
         self.runs += 1
         name = f"gain{self.runs:02d}"
-        (self.folder / f"{name}.sp").write_text(deck(self.header, self.netlist, conditions, code, self.vref1, self.vref2, self.vrst))
-        # Notes on stderr would otherwise cut into printed figures, so each stream has its file.
-        log, notes = self.folder / f"{name}.log", self.folder / f"{name}.err"
-        with log.open("w") as output, notes.open("w") as errors:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=output, stderr=errors)
-        text = log.read_text(errors="replace") + notes.read_text(errors="replace")
-        if done.returncode != 0 or "Error" in text or "aborted" in text:
-            raise SimulationFailed(f"ngspice failed in {log}")
+        log = model.run_deck(self.folder, name, deck(self.header, self.netlist, conditions, code, self.vref1, self.vref2, self.vrst))
         values = figures.read(log, ["pd_shs_1", "pd_shr_1", "pd_shs_2", "pd_shr_2", "iout_1", "iout_2"])
         swing = values["pd_shs_1"] - values["pd_shs_2"]
         if swing < 0.1:
@@ -244,7 +235,7 @@ def main(argv=None):
         corner = Conditions(float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VDD")), mismatch=True)
         return trim(column, lambda levels: search_model(folder, header, netlist, levels, args.vref1, vref2), corner)
 
-    return figures.report(compute, (SimulationFailed, model.SimulationFailed))
+    return figures.report(compute, (SimulationFailed,))
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ CONFIG := signoff/eupax.toml
 CORNER ?= tt
 PYTHON ?= python3
 BENCHES := pixel amp_op loop settle startup cds_memory trim_dac column_trim gain linearity noise power trim lag first_line
-CROSSINGS := ss_cold_rclow,ff_hot_lowv,fs_hot_lowv,sf_cold,fs_cold,ff_hot_rchigh
+CROSSINGS := ss_cold_rclow,ff_hot_lowv,fs_hot_lowv,ss_hot_lowv,sf_cold,fs_cold,ff_hot_rchigh
 CROSSING_BENCHES := pixel pixel_op amp_op loop settle startup cds_memory trim_dac lag noise linearity
 
 .PHONY: all deps rtl logic layout tables column flow model-records test pytest signoff crossings pixel-regular plots clean $(BENCHES)
@@ -67,7 +67,7 @@ model-records: deps rtl layout
 	$(PYTHON) -m eupax.records build/model/spec/model build/model_blocks/spec/model_blocks doc/model_records.rst --commit $$(git describe --always --dirty)
 
 # CROSSINGS
-# Each block's shortest bench at the six crossings of the specification's ranges, and the table
+# Each block's shortest bench at the seven crossings of the specification's ranges, and the table
 # doc/crossings.rst made from the run. CI runs the same rows through signoff/crossings.toml; the
 # table is made outside CI.
 crossings: deps rtl

@@ -10,6 +10,7 @@ CROSSINGS = {
     "ss_cold_rclow": "ss, -20 C, 1.71 V, passives low",
     "ff_hot_lowv": "ff, 85 C, 1.71 V",
     "fs_hot_lowv": "fs, 85 C, 1.71 V",
+    "ss_hot_lowv": "ss, 85 C, 1.71 V",
     "sf_cold": "sf, -20 C, 1.71 V",
     "fs_cold": "fs, -20 C, 1.71 V",
     "ff_hot_rchigh": "ff, 85 C, 1.89 V, passives high",

@@ -12,6 +12,11 @@ from . import figures
 
 FOLDER = re.compile(r"(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
 LIMIT_PCT = 2.0
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+# Untrimmed, the samples' gains spread by about 3% (sigma); a spread far under that means that the
+# run drew no mismatch, and then a small trimmed spread proves nothing.
+LEAST_UNTRIMMED_SIGMA_PCT = 0.5
 
 
 def spreads(gains):
@@ -27,23 +32,47 @@ def spreads(gains):
     return found
 
 
-def read(folder, samples):
-    """{corner: [sample gains]} from the trim bench's run folders; each corner must hold every sample."""
+def untrimmed_sigma(deviations):
+    """Sample standard deviation of the untrimmed gains' deviations, in %."""
+    if len(deviations) < 2:
+        raise ValueError("a spread needs at least two samples")
+    mean = sum(deviations) / len(deviations)
+    return (sum((value - mean) ** 2 for value in deviations) / (len(deviations) - 1)) ** 0.5
+
+
+def check_drawn(untrimmed, corners=CORNERS):
+    """Every corner of the row is present, and its samples differ before trim as mismatch makes them."""
+    missing = [corner for corner in corners if corner not in untrimmed]
+    if missing:
+        raise ValueError(f"no samples at {', '.join(missing)}")
+    for corner in corners:
+        sigma = untrimmed_sigma(untrimmed[corner])
+        if sigma < LEAST_UNTRIMMED_SIGMA_PCT:
+            raise ValueError(f"the untrimmed gains at {corner} spread by {sigma:.3f} % (sigma), under "
+                             f"{LEAST_UNTRIMMED_SIGMA_PCT} %: the samples do not differ")
+
+
+def read(folder, samples, names=("sample_gain_ua_per_v",)):
+    """{corner: [sample gains]} from the trim bench's run folders; each corner must hold every sample.
+    With more names, {name: {corner: [values]}}."""
     folder = Path(folder)
     if not folder.is_dir():
         raise figures.MissingFigure(f"{folder} is missing: the trim bench has not run")
-    gains = defaultdict(dict)
+    values = {name: defaultdict(dict) for name in names}
     for run in sorted(folder.iterdir()):
         match = FOLDER.match(run.name)
         if match:
-            value = figures.read(run / "command.log", ["sample_gain_ua_per_v"])["sample_gain_ua_per_v"]
-            gains[match["corner"]][int(match["sample"])] = value
-    if not gains:
+            printed = figures.read(run / "command.log", list(names))
+            for name in names:
+                values[name][match["corner"]][int(match["sample"])] = printed[name]
+    if not values[names[0]]:
         raise figures.MissingFigure(f"{folder} holds no sample runs")
-    for corner, found in gains.items():
+    for corner, found in values[names[0]].items():
         if sorted(found) != list(range(1, samples + 1)):
             raise figures.MissingFigure(f"{corner} has samples {sorted(found)}, not 1 to {samples}")
-    return {corner: list(found.values()) for corner, found in gains.items()}
+    ordered = {name: {corner: [found[sample] for sample in sorted(found)] for corner, found in by_corner.items()}
+               for name, by_corner in values.items()}
+    return ordered[names[0]] if len(names) == 1 else ordered
 
 
 def main(argv=None):
@@ -52,13 +81,17 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=20)
     args = parser.parse_args(argv)
     try:
-        found = spreads(read(args.folder, args.samples))
+        printed = read(args.folder, args.samples, ("sample_gain_ua_per_v", "untrimmed_dev_pct"))
+        check_drawn(printed["untrimmed_dev_pct"])
+        found = spreads(printed["sample_gain_ua_per_v"])
     except (figures.MissingFigure, ValueError) as error:
         print(f"trim spread: cannot judge: {error}")
         return 1
     worst = 0.0
     for corner, (spread, mean) in sorted(found.items()):
-        print(f"trim spread {corner}: {spread:.3f} % (at most {LIMIT_PCT:g}) around a mean of {mean:.4g} uA/V")
+        sigma = untrimmed_sigma(printed["untrimmed_dev_pct"][corner])
+        print(f"trim spread {corner}: {spread:.3f} % (at most {LIMIT_PCT:g}) around a mean of {mean:.4g} uA/V, "
+              f"untrimmed sigma {sigma:.2f} %")
         worst = max(worst, spread)
     if worst > LIMIT_PCT:
         print(f"trim spread: FAIL, a sample lies {worst:.3f} % from its corner's mean")

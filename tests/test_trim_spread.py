@@ -56,9 +56,46 @@ def test_garbled_or_absent_input_fails(tmp_path, capsys):
         trim_spread.spreads({"tt": [1.0, -1.0]})
 
 
+def write_run(folder, samples, gains, untrimmed, corners=trim_spread.CORNERS):
+    for corner in corners:
+        for sample in range(1, samples + 1):
+            write(folder, corner, sample, f"untrimmed_dev_pct = {untrimmed(sample)}\n"
+                  f"sample_gain_ua_per_v = {gains(sample)}\n")
+
+
 def test_main_passes_and_fails(tmp_path):
-    for sample in (1, 2):
-        write(tmp_path, "tt", sample, f"sample_gain_ua_per_v = {5.0 + (sample - 1) * 0.05}\n")
+    write_run(tmp_path, 2, lambda sample: 5.0 + (sample - 1) * 0.05, lambda sample: 3.0 * (-1) ** sample)
     assert trim_spread.main([str(tmp_path), "--samples", "2"]) == 0
-    (tmp_path / "tt_sample_2" / "command.log").write_text("sample_gain_ua_per_v = 5.3\n")
+    (tmp_path / "tt_sample_2" / "command.log").write_text("untrimmed_dev_pct = 3\nsample_gain_ua_per_v = 5.3\n")
+    assert trim_spread.main([str(tmp_path), "--samples", "2"]) == 1
+
+
+def test_missing_corner_fails(tmp_path):
+    write_run(tmp_path, 3, lambda sample: 5.0, lambda sample: sample, corners=("tt",))
+    assert trim_spread.main([str(tmp_path), "--samples", "3"]) == 1
+    with pytest.raises(ValueError, match="ss_cold, ff_hot"):
+        trim_spread.check_drawn({"tt": [1.0, 2.0, 3.0]})
+
+
+def test_samples_that_do_not_differ_fail(tmp_path):
+    # 20 equal gains, as a run with no mismatch gives: trimmed spread 0 %, which proves nothing
+    write_run(tmp_path, 20, lambda sample: 5.0, lambda sample: -1.2)
+    assert trim_spread.main([str(tmp_path), "--samples", "20"]) == 1
+    with pytest.raises(ValueError, match="do not differ"):
+        trim_spread.check_drawn({corner: [0.1, 0.2, 0.1] for corner in trim_spread.CORNERS})
+
+
+def test_untrimmed_sigma_known_answer():
+    # deviations of -3, 0 and +3 % have a sample sigma of exactly 3 %
+    assert trim_spread.untrimmed_sigma([-3.0, 0.0, 3.0]) == pytest.approx(3.0)
+    assert trim_spread.untrimmed_sigma([3.0, 0.0, -3.0]) == pytest.approx(3.0)
+    trim_spread.check_drawn({corner: [-3.0, 0.0, 3.0] for corner in trim_spread.CORNERS})
+    with pytest.raises(ValueError):
+        trim_spread.untrimmed_sigma([1.0])
+
+
+def test_missing_untrimmed_figure_fails(tmp_path):
+    for corner in trim_spread.CORNERS:
+        for sample in (1, 2):
+            write(tmp_path, corner, sample, "sample_gain_ua_per_v = 5.0\n")
     assert trim_spread.main([str(tmp_path), "--samples", "2"]) == 1

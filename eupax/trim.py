@@ -9,10 +9,10 @@ from . import figures, model
 # Each gain comes from two flat-field levels in one transient of three lines (an unmeasured line,
 # then one line at each level), on the analog column with the logic's outputs held at the code's
 # levels: the co-simulated logic does not survive a reset between transients. The code is searched
-# on the real-number model, whose coefficients come from DC runs of the pixel, the amplifier and
-# the DAC at the search conditions, and each code that the model picks is confirmed on transistors.
-# The mirror and the memory keep the model's typical coefficients there, because both cancel from
-# a gain over the code-16 gain.
+# on the real-number model, whose coefficients come from DC runs of the pixel, the amplifier, the
+# DAC and the mirror at the search conditions, and each code that the model picks is confirmed on
+# transistors. The memory keeps the model's typical coefficients there, because its fit needs
+# transients and it cancels from a gain over the code-16 gain.
 
 ROOT = Path(__file__).resolve().parent.parent
 SEARCH_TEMP = 27.0
@@ -185,6 +185,7 @@ def search_model(folder, header, netlist, levels, vref1, vref2):
     coefficients, _ = model.pixel_coefficients(bench, vref2)
     coefficients.update(model.loop_coefficients(bench))
     coefficients.update(model.dac_coefficients(bench)[0])
+    coefficients.update(model.mirror_coefficients(bench))
     return ModelGain(folder, coefficients, levels, vref1, vref2)
 
 

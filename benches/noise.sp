@@ -14,6 +14,7 @@
 .param vref1 = 1.43
 .csparam supply = {vdd}
 .csparam reset_level = {vrst}
+.csparam vsd_setting = {vref2 - vref1}
 
 * COLUMN
 xcol vdd 0 vref2 vref1 vrst pd ib_amp ib_dac ib_ped en gsel_q
@@ -88,7 +89,11 @@ let pd_set = 0
 let hold_set = 0
 let ipix_low = 0
 let ipix_high = 0
-let gain_us = 0
+let gate_low = 0
+let gate_high = 0
+let pixel_gain_us = 0
+let iout_gain_us = 0
+let gate_slope = 0
 let sig_gate = 0
 let out_gate = 0
 let gm_sig_us = 0
@@ -108,7 +113,9 @@ let bias_error_mv = 0
 let bias_low = 0
 let hold_ohm = @rsighold[resistance]
 let adc_ohm = @r.xadc.radc[resistance]
+let vsd_setting_mv = 1000 * vsd_setting
 echo "adc_ohm = $&adc_ohm"
+echo "vsd_setting_mv = $&vsd_setting_mv"
 
 foreach pd_level 0.65 0.15
   let level = $pd_level
@@ -129,18 +136,21 @@ foreach pd_level 0.65 0.15
   let pd_set = 2 * level - v(pd)
   destroy all
 
-  * column gain k dIpix/dpd, k = 2
+  * pixel current and signal memory gate 10 mV either side of pd's level
   let pd_step = pd_set - 0.01
   alter @vpdhold[dc] = $&pd_step
   op
   let ipix_low = -i(vref2s)
+  let gate_low = v(xcol.xmem.siggate)
   destroy all
   let pd_step = pd_set + 0.01
   alter @vpdhold[dc] = $&pd_step
   op
   let ipix_high = -i(vref2s)
+  let gate_high = v(xcol.xmem.siggate)
   destroy all
-  let gain_us = 2e6 * abs(ipix_low - ipix_high) / 0.02
+  let pixel_gain_us = 2e6 * abs(ipix_low - ipix_high) / 0.02
+  let gate_slope = (gate_high - gate_low) / 0.02
 
   alter @vpdhold[dc] = $&pd_set
   op
@@ -253,10 +263,15 @@ foreach pd_level 0.65 0.15
   destroy all
   alter @vrd[dc] = 0
 
+  * Gain at iout: the signal gate's slope against pd times the read current's change for a
+  * signal gate 1 mV lower. Both fall as pd falls, so a positive gain is the right sign.
+  let iout_gain_us = gate_slope * gm_sig_us
+
   echo "pd_shs_v_{$light} = $&pd_shs"
   echo "vsd_shs_mv_{$light} = $&vsd_shs_mv"
   echo "vsd_shr_mv_{$light} = $&vsd_shr_mv"
-  echo "gain_us_{$light} = $&gain_us"
+  echo "pixel_gain_us_{$light} = $&pixel_gain_us"
+  echo "iout_gain_us_{$light} = $&iout_gain_us"
   echo "gm_sig_us_{$light} = $&gm_sig_us"
   echo "cap_sig_pf_{$light} = $&cap_sig_pf"
   echo "gm_out_us_{$light} = $&gm_out_us"

@@ -38,6 +38,11 @@ SAMPLING = {"shs": ("siggate", "siggateb"), "shr": ("outgate", "outgateb")}
 BENCH_GROUPS = {"rref1": "loop", "rref2": "loop", "xbamp": "loop", "xbdac": "loop", "xbped": "memory"}
 ORDER = ("mtr", "loop", "mirror", "memory", "other")
 
+# The operating points are only worth their noise if the loop holds Vsd at its setting and each
+# held gate sits where it was sampled.
+VSD_TOLERANCE_MV = 1.0
+HOLD_TOLERANCE_MV = 0.05
+
 
 class Spectrum:
     """One .noise run: frequency in Hz and the PSD of every output noise vector in V^2/Hz."""
@@ -219,7 +224,7 @@ def light_noise(folder, values, light, temperature, interval, cells):
 
     gm_signal = values[f"gm_sig_us_{light}"] * 1e-6
     gm_output = values[f"gm_out_us_{light}"] * 1e-6
-    gain = values[f"gain_us_{light}"] * 1e-6
+    gain = values[f"iout_gain_us_{light}"] * 1e-6
     if min(gain, gm_signal, gm_output, values["adc_ohm"]) <= 0:
         raise ValueError(f"gain, gm and the ADC resistance at {light} must be positive")
 
@@ -251,12 +256,28 @@ def light_noise(folder, values, light, temperature, interval, cells):
     return found
 
 
+def check_points(values):
+    """Vsd at both samples within VSD_TOLERANCE_MV of its setting, and every held gate within
+    HOLD_TOLERANCE_MV of its sampled level, at each light level."""
+    for light in LIGHTS:
+        for point in ("shs", "shr"):
+            error = values[f"vsd_{point}_mv_{light}"] - values["vsd_setting_mv"]
+            if abs(error) > VSD_TOLERANCE_MV:
+                raise ValueError(f"Vsd at the {point} point ({light}) is {error:+.3f} mV off its setting")
+        for memory in ("sig", "out"):
+            error = values[f"hold_error_{memory}_mv_{light}"]
+            if abs(error) > HOLD_TOLERANCE_MV:
+                raise ValueError(f"the held {memory} gate ({light}) is {error:+.4f} mV off its sampled level")
+
+
 def read_noise(folder, temperature, interval=INTERVAL):
     """Every figure of the bench; read_noise_uv is the worse of dark and full scale."""
     folder = Path(folder)
-    quantities = ("gain_us", "gm_sig_us", "gm_out_us", "cap_sig_pf", "cap_out_pf")
-    names = ["adc_ohm"] + [f"{quantity}_{light}" for light in LIGHTS for quantity in quantities]
+    quantities = ("iout_gain_us", "gm_sig_us", "gm_out_us", "cap_sig_pf", "cap_out_pf", "vsd_shs_mv", "vsd_shr_mv",
+                  "hold_error_sig_mv", "hold_error_out_mv")
+    names = ["adc_ohm", "vsd_setting_mv"] + [f"{quantity}_{light}" for light in LIGHTS for quantity in quantities]
     values = figures.read(folder / "run.log", names)
+    check_points(values)
     cells = read_cells(folder / "cells.spice")
     found = {}
     for light in LIGHTS:

@@ -102,9 +102,13 @@ xoutstoreb outdrain outgateb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4
 def write_run(folder, scales=None, cells=CELLS):
     scales = scales or {"dark": 1.0, "full": 1.0}
     (folder / "cells.spice").write_text(cells)
-    log = [f"adc_ohm = {ADC_OHM}"]
+    log = [f"adc_ohm = {ADC_OHM}", "vsd_setting_mv = 120"]
     for light, scale in scales.items():
-        log += [f"gain_us_{light} = {GAIN * 1e6}", f"gm_sig_us_{light} = {GM_SIG * 1e6}",
+        # the pixel's own gain, k dIpix/dpd, differs from the gain at iout, which refers the noise
+        log += [f"pixel_gain_us_{light} = {1.05 * GAIN * 1e6}", f"iout_gain_us_{light} = {GAIN * 1e6}",
+                f"vsd_shs_mv_{light} = 119.6", f"vsd_shr_mv_{light} = 120.3",
+                f"hold_error_sig_mv_{light} = -0.004", f"hold_error_out_mv_{light} = 0.001",
+                f"gm_sig_us_{light} = {GM_SIG * 1e6}",
                 f"gm_out_us_{light} = {GM_OUT * 1e6}", f"cap_sig_pf_{light} = {CAP_SIG * 1e12}",
                 f"cap_out_pf_{light} = {CAP_OUT * 1e12}"]
         for point in ("shs", "shr"):
@@ -283,3 +287,46 @@ def test_without_temperature_or_folder_fails(tmp_path, monkeypatch):
     assert noise_post.main([]) == 0
     monkeypatch.delenv("SIGNOFF_DIR")
     assert noise_post.main([]) == 1
+
+
+def rewrite(folder, name, value):
+    log = folder / "run.log"
+    lines = [line for line in log.read_text().split("\n") if not line.startswith(f"{name} =")]
+    log.write_text("\n".join(lines + [f"{name} = {value}", ""]))
+
+
+def test_gain_at_iout_refers_the_noise(tmp_path):
+    write_run(tmp_path)
+    base = noise_post.read_noise(tmp_path, TEMPERATURE)
+    rewrite(tmp_path, "iout_gain_us_full", 2 * GAIN * 1e6)
+    halved = noise_post.read_noise(tmp_path, TEMPERATURE)
+    assert halved["read_noise_uv_full"] == pytest.approx(base["read_noise_uv_full"] / 2, rel=1e-9)
+    assert halved["column_gain_us_full"] == pytest.approx(2 * GAIN * 1e6)
+    rewrite(tmp_path, "iout_gain_us_full", -GAIN * 1e6)
+    with pytest.raises(ValueError):
+        noise_post.read_noise(tmp_path, TEMPERATURE)
+
+
+@pytest.mark.parametrize("name, value", [("vsd_shs_mv_dark", 121.2), ("vsd_shr_mv_full", 118.8),
+                                         ("hold_error_sig_mv_full", 0.06), ("hold_error_out_mv_dark", -0.06)])
+def test_points_off_their_setting_fail(tmp_path, name, value):
+    write_run(tmp_path)
+    rewrite(tmp_path, name, value)
+    with pytest.raises(ValueError):
+        noise_post.read_noise(tmp_path, TEMPERATURE)
+    assert noise_post.main(["--folder", str(tmp_path), "--temperature", "27"]) == 1
+
+
+def test_points_within_their_setting_pass(tmp_path):
+    write_run(tmp_path)
+    rewrite(tmp_path, "vsd_shs_mv_dark", 120.95)
+    rewrite(tmp_path, "hold_error_sig_mv_full", -0.045)
+    noise_post.read_noise(tmp_path, TEMPERATURE)
+
+
+def test_missing_check_figure_fails(tmp_path):
+    write_run(tmp_path)
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(line for line in log.read_text().split("\n") if not line.startswith("vsd_setting_mv")))
+    with pytest.raises(figures.MissingFigure):
+        noise_post.read_noise(tmp_path, TEMPERATURE)

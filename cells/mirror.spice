@@ -20,7 +20,9 @@ xmc2 out g2 m2 vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=
 * gate switch
 * transmission gate, because the gate line sits near 1 V where an nfet alone is weak at ss_cold
 xmsn col gsel g2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsp col gselb g2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* lvt, because a regular pfet is barely on at col's 0.9 to 1.0 V at ss_cold 1.71 V; L 0.5 for its
+* off-state leak. W 0.84 brings g2 within 0.1% of a step of col in 0.29 us at ss_cold (0.40 at W 0.42).
+xmsp col gselb g2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmoff g2 gselb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * select inverter

@@ -532,11 +532,12 @@ def draw_mirror():
 
     # gate select
     # Transmission gate, pull-down and inverter beside the ring: the nfets share one diffusion,
-    # col, g2, vss and gselb, under the two pfets in their n-well.
+    # col, g2, vss and gselb, under the two pfets in their n-well. The lvt switch keeps 0.7 um
+    # of diffusion gap to the regular inverter, as the threshold implant asks.
     origin = snap(ring_right + 1.0)
     nfets = mos(cell, origin - SOURCE_DRAIN / 2, 1.5, 0.42, 0.15, 3, "nfet_01v8", "tBt")
-    switch = mos(cell, origin - SOURCE_DRAIN / 2, 3.0, 0.42, 0.15, 1, "pfet_01v8", "t", implant=False)
-    inverter = mos(cell, origin + 1.32 - SOURCE_DRAIN / 2, 3.0, 0.84, 0.15, 1, "pfet_01v8", "b", implant=False)
+    switch = mos(cell, origin - SOURCE_DRAIN / 2, 3.0, 0.84, 0.5, 1, "pfet_01v8_lvt", "t", implant=False)
+    inverter = mos(cell, switch.diffusion[2] + 0.7, 3.0, 0.84, 0.15, 1, "pfet_01v8", "b", implant=False)
     rectangle(cell, "psdm", switch.diffusion[0] - IMPLANT, 3.0 - IMPLANT, inverter.diffusion[2] + IMPLANT, 3.84 + IMPLANT)
     well_tap = tap(cell, inverter.diffusion[2] + 0.27, 3.0, inverter.diffusion[2] + 0.27 + TAP, 3.84, "n")
     rectangle(cell, "nwell", switch.diffusion[0] - WELL, 3.0 - WELL, well_tap[2] + WELL, 3.84 + WELL)
@@ -547,6 +548,7 @@ def draw_mirror():
     via1(cell, col_x, col_y)
     pin(cell, "col", "met2", cascode_left, col_y - 0.17, col_x + 0.13, col_y + 0.17)
     rectangle(cell, "met1", g2_x - 0.13, levels[0] - 0.17, g2_x + 0.13, switch.stripe[1])
+    rectangle(cell, "met1", g2_x - 0.13, switch.stripe[0], switch.source_drain[1] + 0.13, switch.stripe[1])
     via1(cell, g2_x, levels[0])
     bus(cell, riser - 0.2, g2_x + 0.13, levels[0])
 
@@ -562,12 +564,15 @@ def draw_mirror():
     box = strap_via(cell, head, origin + 0.95, "met1", above=False)
     rectangle(cell, "met1", box[0], box[1], gselb_x + 0.13, box[3])
     rectangle(cell, "met1", gselb_x - 0.13, box[1], gselb_x + 0.13, inverter.stripe[1])
-    rectangle(cell, "li1", switch.top[0], switch.top[1], gselb_x + 0.085, switch.top[3])
+    drain = inverter.source_drain[0]
+    rectangle(cell, "met1", gselb_x - 0.13, inverter.stripe[0], drain + 0.13, inverter.stripe[1])
+    rectangle(cell, "li1", switch.top[0], switch.top[1], drain + 0.085, switch.top[3])
+    rectangle(cell, "li1", drain - 0.085, inverter.diffusion[3], drain + 0.085, switch.top[3])
 
     # gsel
-    rectangle(cell, "li1", origin + 1.0, nfets.top[1], origin + 2.1, inverter.bottom[3])
+    rectangle(cell, "li1", origin + 1.0, nfets.top[1], inverter.bottom[2], inverter.bottom[3])
     rectangle(cell, "npc", origin + 1.0, nfets.top[1] - 0.1, inverter.bottom[0] + 0.1, inverter.bottom[3] + 0.1)
-    box = strap_via(cell, inverter.bottom, origin + 1.92, "met1", above=False)
+    box = strap_via(cell, inverter.bottom, snap(sum(inverter.gates[0]) / 2), "met1", above=False)
     pin(cell, "gsel", "met1", *box)
 
     # vdd

@@ -41,7 +41,7 @@ xadc iout 0 bench_adc
 .csparam tstop = {tstart + 7 * tline + 8u}
 
 .control
-save v(pd) v(xcol.gate) i(vref2s) i(v.xadc.viadc)
+save v(pd) v(xcol.gate) v(antibloom) i(vref2s) i(v.xadc.viadc)
 tran 10n $&tstop 0 100n
 let ipix = -i(vref2s)
 let iout = -i(v.xadc.viadc)
@@ -66,6 +66,7 @@ end
 let tfloor0 = tfirst + 3 * tstep + 8e-6
 let tfloor1 = tfirst + 5 * tstep + 3.5e-6
 meas tran pd_floor min v(pd) from=$&tfloor0 to=$&tfloor1
+meas tran antibloom_level avg v(antibloom) from=$&tfloor0 to=$&tfloor1
 
 * figures
 * Outputs are changes from the settled dark line 3; full scale is line 4's. The transfer error
@@ -102,5 +103,6 @@ echo "transfer_error_pct_3x = $&transfer_3x"
 echo "transfer_error_pct_10x = $&transfer_10x"
 echo "msel_gate_v = $&gate_low"
 echo "pd_floor_v = $&pd_floor"
+echo "antibloom_level_v = $&antibloom_level"
 .endc
 .end

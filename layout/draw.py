@@ -590,6 +590,7 @@ PAD_HALF = 135  # half the poly pad of a short gate
 ISLAND_GAP = 270
 THRESHOLD_GAP = 700  # lvt island beside a regular one: lvtn 180 plus 415 to the other gate
 AMP_TRACK, AMP_TRACK_PITCH = 300, 500
+SHIELD = 420  # met2 over a 0.3 um met1 track, 0.14 from the met2 tracks on either side
 SPINE, AMP_SPINE_PITCH = 400, 700
 RAIL = 400
 AMP_IMPLANT = 125
@@ -599,6 +600,7 @@ CHANNEL_RIGHT = -600  # right edge of the spine channel
 
 POWER = {"n": "vss", "p": "vdd"}
 HELD = {"nbiash", "pbiash"}  # sampled lines that float on their gate capacitance
+SHIELDED = {"nbiash"}  # held line under the zero plate: met1 track under a vss met2 strip
 SIGNAL = {"tail", "diode", "first", "gate", "sense", "vref1t"}
 LABELLED = ["vdd", "vss", "en", "shs", "ib_amp", "vref1t", "sense", "gate", "nbias", "nbiash", "pbias", "pbiash", "hold"]
 
@@ -699,6 +701,7 @@ class AmpRow:
     below: dict = field(default_factory=dict)  # net: met2 track centre under the row
     above: dict = field(default_factory=dict)  # net: met2 track centre over the row
     vias: dict = field(default_factory=lambda: defaultdict(list))  # track centre: via1 x
+    power_stubs: list = field(default_factory=list)  # x of the stubs that cross the tracks below
 
     @property
     def tallest(self):
@@ -757,8 +760,9 @@ def plan(row, rail, points):
             if not island.dummy(i) and net not in above:
                 above.append(net)
     # held lines next to the devices and then quiet nets, signals furthest out
-    below.sort(key=quietness)
-    above.sort(key=quietness)
+    # A shielded line goes outermost instead, so that no other stub crosses its met1 track.
+    below.sort(key=lambda net: (net in SHIELDED, quietness(net)))
+    above.sort(key=lambda net: (net in SHIELDED, quietness(net)))
     row.rail = rail
     row.y = rail + 850 + max(len(below) - 1, 0) * AMP_TRACK_PITCH
     row.below = {net: row.y - 300 - k * AMP_TRACK_PITCH for k, net in enumerate(below)}
@@ -784,9 +788,12 @@ def draw_island(canvas, row, island):
         for y in mcons:
             canvas.box("mcon", centre - 85, y, centre + 85, y + MCON)
         bottom = row.rail if net == power else row.below[net] - 160
+        if net == power:
+            row.power_stubs.append(centre)
         canvas.box("met1", centre - 130, bottom, centre + 130, mcons[-1] + MCON + 60)
         if net != power:
-            amp_via1(canvas, centre, row.below[net])
+            if net not in SHIELDED:
+                amp_via1(canvas, centre, row.below[net])
             row.vias[row.below[net]].append(centre)
 
     # gates
@@ -824,7 +831,8 @@ def draw_island(canvas, row, island):
         canvas.box("mcon", centre - 85, y1 + PAD_GAP, centre + 85, y1 + PAD_GAP + MCON)
         track = row.above[net]
         canvas.box("met1", centre - 130, y1 + PAD_GAP - 60, centre + 130, track + 160)
-        amp_via1(canvas, centre, track)
+        if net not in SHIELDED:
+            amp_via1(canvas, centre, track)
         row.vias[track].append(centre)
 
 
@@ -882,6 +890,23 @@ def draw_capacitor(canvas, x, y, side):
             canvas.box("via3", vx, vy, vx + 200, vy + 200)
 
 
+def draw_shielded_track(canvas, spine, y, right, rails):
+    """met1 track from its spine to the last stub at right, under a met2 strip tied to the nearest vss rail."""
+    canvas.box("met1", spine - 200, y - AMP_TRACK // 2, right + 160, y + AMP_TRACK // 2)
+    amp_via1(canvas, spine, y)
+    canvas.box("met2", spine - 200, y - 150, spine + 200, y + 150)
+    amp_via2(canvas, spine, y)
+    shield = canvas.box("met2", spine + 350, y - SHIELD // 2, right + 300, y + SHIELD // 2)
+
+    # The tie drops at x 0.5 um, inside the rows' span, where every rail has met1 and the band
+    # between strip and rail holds no met2.
+    rail = min((rail for rail, (net, _) in rails.items() if net == "vss"), key=lambda rail: abs(rail - y))
+    tie = 500
+    low, high = sorted((rail, y))
+    canvas.box("met2", tie - 150, min(low - 160, shield[1]), tie + 150, max(high + 160, shield[3]))
+    amp_via1(canvas, tie, rail)
+
+
 # DEVICES
 
 def single(flavour, w, l, left, gate, right):
@@ -914,7 +939,10 @@ def rows_of_vsd_amp():
     pair = Island(n, 6750, 500, columns, gates)
 
     # enable, latch, sample and bias switches
+    # The two nbiash drains come first, so that no vss stub crosses the shielded nbiash track.
     logic_n = [
+        single("nfet_01v8_lvt", 840, 150, "nbias", "samp", "nbiash"),
+        Island(n, 420, 2000, ["nbiash", "vss", "hold"], ["enb", "holdb"]),
         single(n, 420, 150, "enb", "en", "vss"),
         single(n, 420, 150, "vss", "shs", "shsb"),
         single(n, 420, 150, "hold", "enb", "vss"),
@@ -923,9 +951,7 @@ def rows_of_vsd_amp():
         single(n, 420, 150, "vss", "enb", "samp"),
         single(n, 420, 150, "sampb", "samp", "vss"),
         single(n, 420, 150, "vss", "enb", "nbias"),
-        single("nfet_01v8_lvt", 840, 150, "nbias", "samp", "nbiash"),
         single(n, 1000, 150, "ib_amp", "en", "nbias"),
-        Island(n, 420, 2000, ["hold", "vss", "nbiash"], ["holdb", "enb"]),
     ]
     inputs = AmpRow("n", [pair] + logic_n)
 
@@ -1003,10 +1029,12 @@ def draw_vsd_amp():
 
     # nets on tracks and rails
     tracks = defaultdict(list)  # net: (y, leftmost via, rightmost via)
+    crossings = {}  # track centre: x of the power stubs across it
     for row in rows:
         for net, y in list(row.below.items()) + list(row.above.items()):
             xs = row.vias[y]
             tracks[net].append((y, min(xs), max(xs)))
+            crossings[y] = row.power_stubs if y in row.below.values() else []
     rails = {row.rail: (POWER[row.kind], row.right) for row in rows}
     tracks["gate"].append((resistor_y, gate_head[0] + 160, gate_head[2] - 160))
     reach = defaultdict(list, {net: [y for y, _, _ in spans] for net, spans in tracks.items()})
@@ -1050,6 +1078,11 @@ def draw_vsd_amp():
     # tracks to the spines
     for net, spans in tracks.items():
         for y, left, right in spans:
+            if net in SHIELDED:
+                if any(x < right + 430 for x in crossings[y]):
+                    raise ValueError(f"a power stub crosses the shielded {net} track at {y}")
+                draw_shielded_track(canvas, spine_x[net], y, right, rails)
+                continue
             if net in spine_x:
                 amp_via2(canvas, spine_x[net], y)
                 left = spine_x[net] - 200

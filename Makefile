@@ -8,7 +8,7 @@ BENCHES := pixel amp_op loop settle startup cds_memory trim_dac column_trim gain
 CROSSINGS := ss_cold_rclow,ff_hot_lowv,fs_hot_lowv,ss_hot_lowv,sf_cold,fs_cold,ff_hot_rchigh
 CROSSING_BENCHES := pixel pixel_op amp_op loop settle startup cds_memory trim_dac lag noise linearity
 
-.PHONY: all deps rtl logic layout tables column flow model-records test pytest signoff crossings pixel-regular plots clean $(BENCHES)
+.PHONY: all deps rtl logic layout tables column flow model-records test pytest signoff crossings mim-plates pixel-regular plots clean $(BENCHES)
 
 all: rtl
 
@@ -73,6 +73,17 @@ model-records: deps rtl layout
 crossings: deps rtl
 	$(SIGNOFF) sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
 	$(PYTHON) -m eupax.crossings build/crossings/spec doc/crossings.rst
+
+# MIM PLATES
+# Magic counts each MIM's met4 to met3 plate capacitance beside the kit's device. The loop, settling
+# and memory rows are run on the extracted blocks at the three corners, then rerun from the same
+# decks with that plate term taken out of each netlist, and doc/mim_plates.rst records both.
+MIM_ROWS := phase_margin review_loop_starved vsd_settling review_settle_starved review_memory_error
+
+mim-plates: deps rtl layout
+	$(SIGNOFF) sim $(CONFIG) loop settle cds_memory --corner tt,ss_cold,ff_hot --out build/mim_plates
+	$(PYTHON) -m eupax.mim_plates rows build/mim_plates/spec build/mim_plates/removed doc/mim_plates.rst \
+	  --config $(CONFIG) --rows $(MIM_ROWS) --corners tt ss_cold ff_hot --commit $$(git describe --always --dirty)
 
 # ONE BENCH AT ONE CORNER
 $(BENCHES): deps rtl layout

@@ -24,12 +24,25 @@ xdac vdd_dac 0 en ib_dac vref1 vref1t
 + tap_n16 tap_n17 tap_n18 tap_n19 tap_n20 tap_n21 tap_n22 tap_n23
 + tap_n24 tap_n25 tap_n26 tap_n27 tap_n28 tap_n29 tap_n30 tap_n31 trim_dac
 
-* AMPLIFIER INPUT LOAD
-* A copy of the amplifier's input device with its channel held near the tail voltage, and 20 fF
-* of wire.
-xload tail vref1t tail 0 sky130_fd_pr__nfet_01v8 w=27 l=4 ad=7.83 as=7.83 pd=54.58 ps=54.58
-vtail tail 0 0.75
-cwire vref1t 0 20f
+* AMPLIFIER AS THE LOAD
+* vref1t drives the Vsd amplifier, which shares en with the DAC and regulates the pixel's Vsd
+* into the mirror as in the column, so its input pair sits on a tail that moves. The pixel is
+* dark, its pd held at the reset level through 100 Mohm. shs stays low, so the amplifier's bias
+* line stays on its diode; in a line shs rises 1.6 us after en, after the settling judged here.
+xpix pd 0 vrst vref2 sense gate col 0 pixel
+xamp vdd 0 en 0 ib_amp vref1t sense gate vsd_amp
+xmir col cds gsel_q vdd 0 mirror
+xbamp ib_amp vdd 0 bench_bias
+xpd pd 0 bench_photodiode
+rpdfeed pd_feed pd 100meg
+vpdlevel pd_feed 0 {vrst}
+vcds cds 0 1.1
+
+* estimated wire loads, the same as in column_analog
+cw_sense sense 0 5f
+cw_gate gate 0 10f
+cw_col col 0 20f
+cw_vref1t vref1t 0 15f
 
 * CLOCK AND PINS
 * Windows of 2 us every 3 us from 1 us. The first runs under reset, the next 32 step the code
@@ -39,13 +52,13 @@ ren en_s en 1k
 vrstn rst_n_s 0 pwl(0 0 3.5u 0 {3.5u + 1n} {vdd} 100.5u {vdd} {100.5u + 1n} 0)
 rrstn rst_n_s rst_n 1k
 
-* The trim pins count up 1 us into each window, so every window sees its pins change while en is
-* high and must keep the code that it took at the rising edge.
-vtrim0 trim0_s 0 pulse(0 {vdd} 5u 1n 1n {3u - 1n} 6u)
-vtrim1 trim1_s 0 pulse(0 {vdd} 8u 1n 1n {6u - 1n} 12u)
-vtrim2 trim2_s 0 pulse(0 {vdd} 14u 1n 1n {12u - 1n} 24u)
-vtrim3 trim3_s 0 pulse(0 {vdd} 26u 1n 1n {24u - 1n} 48u)
-vtrim4 trim4_s 0 pulse(0 {vdd} 50u 1n 1n {48u - 1n} 96u)
+* The trim pins count up 1.3 us into each window, so every window sees its pins change while en
+* is high and must keep the code that it took at the rising edge.
+vtrim0 trim0_s 0 pulse(0 {vdd} 5.3u 1n 1n {3u - 1n} 6u)
+vtrim1 trim1_s 0 pulse(0 {vdd} 8.3u 1n 1n {6u - 1n} 12u)
+vtrim2 trim2_s 0 pulse(0 {vdd} 14.3u 1n 1n {12u - 1n} 24u)
+vtrim3 trim3_s 0 pulse(0 {vdd} 26.3u 1n 1n {24u - 1n} 48u)
+vtrim4 trim4_s 0 pulse(0 {vdd} 50.3u 1n 1n {48u - 1n} 96u)
 rtrim0 trim0_s trim0 1k
 rtrim1 trim1_s trim1 1k
 rtrim2 trim2_s trim2 1k
@@ -53,7 +66,7 @@ rtrim3 trim3_s trim3 1k
 rtrim4 trim4_s trim4 1k
 
 * gsel toggles in the same way and is high in the reset window
-vgsel gsel_s 0 pulse({vdd} 0 2u 1n 1n {3u - 1n} 6u)
+vgsel gsel_s 0 pulse({vdd} 0 2.3u 1n 1n {3u - 1n} 6u)
 rgsel gsel_s gsel 1k
 
 * Gear, because trapezoidal steps of a few ns left a false capacitor current after each edge
@@ -67,7 +80,8 @@ linearize v(vdd) v(vref1t) v(vref1) v(gsel_q) i(vdac) i(vpin) i(vref1s)
 
 * WINDOWS
 * Window k starts at 4 us + 3k us (k = -1 for reset), is read at 1.95 us and, for the hold
-* check, at 0.9 us, before the pins change.
+* check, at 1.25 us, before the pins change. The hold read comes after the 1 us that settle_us
+* allows, because the amplifier's start-up still moves vref1t by tens of uV at 0.9 us (ss_cold).
 let tstep = time[1] - time[0]
 let out_mv = (v(vref1t) - v(vref1)) * 1000
 let code_mv = vector(32)
@@ -81,7 +95,7 @@ let k = 0
 while k < 32
   let start = 4e-6 + k * 3e-6
   let read = floor((start + 1.95e-6) / tstep + 0.5)
-  let early = floor((start + 0.9e-6) / tstep + 0.5)
+  let early = floor((start + 1.25e-6) / tstep + 0.5)
   let code_mv[k] = out_mv[read]
   let hold[k] = abs(out_mv[read] - out_mv[early])
   let vref1_current[k] = abs(i(vref1s)[read])

@@ -220,7 +220,7 @@ def rerun(run, folder):
         raise PlatesFailed(f"{run} holds no run.sp and cells.spice")
     if folder.exists():
         shutil.rmtree(folder)
-    shutil.copytree(run, folder, ignore=shutil.ignore_patterns("run.log", "*.txt", "*.raw"))
+    shutil.copytree(run, folder, ignore=shutil.ignore_patterns("run.log"))
     text, pairs = strip((run / "cells.spice").read_text())
     (folder / "cells.spice").write_text(text)
     log = folder / "run.log"

@@ -223,3 +223,38 @@ Logic flow
   50% clock (62.5 us high) in the routed and final SDC. No path of the trim logic uses en's falling
   edge, so slack did not move. Fix: the SDC is read again after global route
   (``flow/restore_clock.tcl``), and the final SDC keeps the 8 us window.
+
+Repairs of the drawn column
+---------------------------
+
+- A line of light three times full scale stopped the column bench at tt with "timestep too small"
+  at 194.7 us, late in the integration. The cause is the kit's photodiode model
+  (``diode_pw2nd_05v5``): its sidewall charge changes form at 0.1 V of forward bias (php 0.2 V times
+  the default fcs 0.5), and the transient stops when pd crosses -0.1 V. The diode alone on 6 fF at
+  0.6 nA stops the same way at tt, -20 C and 85 C, with gear integration too. Mrst with its gate at
+  0 V clamps pd only at -0.23 to -0.41 V over the corners. Fix: rst's low level is an anti-blooming
+  level, the gate voltage of a replica of Mrst at 0.3 nA, so that Mrst spills the excess to vrst and
+  holds pd above -0.07 V at ten times full scale (bench ``glint``, extracted core).
+- A fixed anti-blooming level was tried first. Mrst's threshold moves by about 0.2 V over the
+  corners: a gate at 0.15 V clamps at -0.115 V (ff 85 C) to -0.294 V (fs -20 C), and lifting fs -20 C
+  above -0.08 V needs about 0.45 V, which leaks hundreds of pA at ff 85 C. Fix: the replica level
+  above. It still costs leakage, because a MOS clamp gives up about 37 mV per factor e of current at
+  85 C: Mrst leaks 5.6 pA at pd 0.15 V at ff 85 C against 0.34 pA with its gate at 0 V, beside
+  26.6 pA of the photodiode's own leakage there.
+- The first glint bench read the dark line after ten times full scale 0.124% of full scale high at
+  tt, because the light fell 4 ns after the shutter release and left 0.2 mV on pd. Fix: the bench's
+  light changes inside the shutter reset.
+- At ss_cold the dark line after a single unmeasured line was 0.030% of full scale short of a
+  settled one, so recovery read 0.106%. Fix: the glint bench runs two unmeasured lines (0.076%).
+- The mirror's x2 gate switch had a regular pfet half, barely on at col's 0.9 to 1.0 V at ss_cold,
+  and the mirror's x2 output took 1.07 us to settle to 0.1% after a step from 9 to 3 uA (bench
+  ``mirror_step``, extracted). Fix: an lvt half, W 0.84 L 0.5, which settles in 0.31 us.
+- The nbiash shield's first tie failed DRC (met2 enclosure of via1 75 nm against 85 nm). Fix: the
+  tie runs 160 nm past the rail centre. nbiash in the inputs row could not drop to met1 under the
+  shield, because every vss stub crossed that row's lower tracks. Fix: the row's two nbiash drains
+  are placed ahead of the vss stubs, and ``layout/draw.py`` stops with an error if a stub ever crosses
+  the shielded track.
+- With the amplifier itself as the DAC bench's load, the hold read at ss_cold rose to 74 uV against
+  the 100 uV limit, because the read at 0.9 us fell inside the amplifier's start-up. Fix: the trim
+  pins change 1.3 us into each window and the hold is read at 1.25 us, after the 1 us that the
+  settling row allows.

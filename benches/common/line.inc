@@ -16,8 +16,10 @@ vshs shs_s 0 pwl(0 0 {tshs} 0 {tshs + tedge} {vdd} 3.5u {vdd} {3.5u + tedge} 0 {
 rshs shs_s shs 1k
 
 * rst swings from the anti-blooming level to vdd
+* A polynomial source, because the same sum as a B source stopped a mismatch sample's transient at
+* en's rising edge ("timestep too small").
 vrstc rst_l 0 pwl(0 0 3.6u 0 {3.6u + tedge} {vdd} 6u {vdd} {6u + tedge} 0 7.6u 0 {7.6u + tedge} {vdd} 7.95u {vdd} {7.95u + tedge} 0 {tline} 0) r=0 td={tstart}
-brst rst_s 0 v = v(antibloom) + v(rst_l) * (1 - v(antibloom) / {vdd})
+erst rst_s 0 poly(2) antibloom 0 rst_l 0 0 1 1 0 {-1 / vdd}
 rrst rst_s rst 1k
 
 vshr shr_s 0 pwl(0 0 3.8u 0 {3.8u + tedge} {vdd} 5.9u {vdd} {5.9u + tedge} 0 {tline} 0) r=0 td={tstart}

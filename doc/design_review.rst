@@ -279,3 +279,119 @@ row says otherwise; figures on the extracted blocks are in the datasheet.
      - none
      - open as a requirement on the timing
 
+Drawn column
+------------
+
+The landed column, with its four blocks drawn and extracted, was examined from its netlists,
+layouts and methods and run where no bench goes: light far past full scale, settings and codes that
+no bench uses, and four crossings that no configuration named. Its findings are numbered D25 to D41
+below, in the order of that examination; D37, D38, D40 and D41 concern the column's floor plan and
+are taken up when the column is drawn whole. Figures are from the extracted core unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 24 20 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - D25
+     - A line at three times full scale stops the column's transient at tt ("timestep too small"),
+       because the kit's photodiode model fails once pd passes -0.1 V, and Mrst with its gate at
+       0 V clamps only at -0.23 to -0.41 V
+     - serious
+     - rst's low level is an anti-blooming level, the gate voltage of a replica of Mrst at 0.3 nA
+       (0.21 to 0.44 V over the corners), so that Mrst spills the excess to vrst
+     - bench ``glint`` at x2, code 31 (rows ``review_glint_output``, ``review_glint_recovery``,
+       ``review_glint_floor``)
+     - glint lines read 1.17 to 1.34 times full scale, the next dark line is within 0.076% of full
+       scale, pd stays above -0.066 V; Mrst's leakage at pd 0.15 V rises to 5.6 pA at ff 85 C
+   * - D26
+     - The memory bench stops with "timestep too small" at 1.71 us at ss 85 C 1.71 V, a case no
+       configuration named
+     - serious
+     - the case is a crossing (``ss_hot_lowv``) in ``signoff/crossings.toml`` and ``make
+       crossings``; the cause is the W 0.42 L 20 reference sink, in a bin of the kit whose output
+       conductance turns negative at ss, and its mend goes with the cascode bias of D30
+     - bench ``cds_memory`` at ``ss_hot_lowv``
+     - open: listed in ``signoff/pending``; the memory bench is not run there
+   * - D27
+     - The trimmed-gain spread check passed with a corner missing or with equal samples
+     - serious
+     - ``eupax.trim_spread`` requires tt, ss_cold and ff_hot and fails where the untrimmed spread is
+       under 0.5%; the specification's row stands in ``signoff/pending`` as one signoff cannot judge
+     - unit cases of a missing corner and of equal samples, which fail; ``make signoff``
+     - untrimmed spread 1.56, 1.68 and 1.46% (1 sigma) at tt, ss_cold and ff_hot; trimmed samples
+       within 0.96% of their mean (CI run of 77c288a)
+   * - D28
+     - No planted fault moved a figure of the model
+     - serious
+     - row ``review_model_dac_step`` on the model's fitted DAC step (-1.2 to -0.8 mV a code)
+     - fault ``dac_string_half_current_model``, the halved string
+     - the fault's run fits -0.50 mV a code at tt and fails the row
+   * - D29
+     - The noise bench referred to pd with k = 2 exactly and never checked its Vsd and holds
+     - serious
+     - the gain is measured at iout between the same operating points; the bench fails when Vsd is
+       more than 1 mV off its setting or a hold error is above 0.05 mV
+     - bench ``noise`` (rows ``read_noise``, ``crossing_read_noise``)
+     - the measured gain is 1.0 to 1.5% below 2 dIpix/dpd at tt; read noise 604 uV at tt
+   * - D30
+     - The signal memory's cascode is in triode at the end of shs at ff_hot (2 to 7 mV across it
+       at dark), because vcp sits 1.0 V under vdd there
+     - serious
+     - cascode gates regulated from the storage drains (in design, not landed)
+     - a cascode-margin row on bench ``cds_memory`` (not built)
+     - open: listed in ``signoff/pending``
+   * - D31
+     - iout is late at the start of rd (-2.9% of full scale at rd + 50 ns, x2), because the read
+       cascode's gate is switched onto vcn
+     - serious
+     - the output cascode's gate kept biased and its drain switched instead (in design, not
+       landed); until then the ADC samples iout from rd + 0.3 us, as every bench does
+     - an early-read row on bench ``cds_memory`` (not built)
+     - open: listed in ``signoff/pending``; the valid time is in the datasheet's line timing
+   * - D32
+     - Read noise of 730 uV rms at ss 85 C 1.71 V, above the design's own 720 uV target
+     - minor
+     - the case is a crossing (``ss_hot_lowv``) with the read-noise row
+     - row ``crossing_read_noise``; ``make crossings``
+     - 741 uV rms at ss 85 C 1.71 V (CI run of 77c288a), the most of the crossings; the 720 uV target is
+       missed there, the 800 uV limit met
+   * - D33
+     - The trim search took the model's mirror coefficients from tt at every corner
+     - minor
+     - the mirror is fitted at the search conditions too
+     - ``eupax.trim``; row ``trimmed_gain``
+     - in place
+   * - D34
+     - The first x2 line after a change from x1, at dark, reads -0.86% of full scale at ss_cold
+     - minor
+     - one line is discarded after a change of gsel, as after power-up
+     - bench ``first_line`` with a dark run (row ``review_switch_second_line``)
+     - first x2 line at dark -1.5% at ss_cold (schematic); the second within 0.062% at every corner
+   * - D35
+     - The mirror's x2 gate switch has a regular pfet half, barely on at ss_cold
+     - minor
+     - lvt pfet half, W 0.84 L 0.5
+     - bench ``mirror_step`` (row ``review_mirror_x2_settle``); ``signoff/mirror.toml``
+     - x2 output within 0.1% in 0.31 us at ss_cold, against 1.07 us before
+   * - D36
+     - The DAC bench's load was not the amplifier that the DAC drives
+     - minor
+     - vref1t is loaded by the amplifier itself, closing its loop through a dark pixel
+     - bench ``trim_dac`` (row ``review_dac_settle``)
+     - 0.65, 0.93 and 0.46 us at tt, ss_cold and ff_hot, against 1 us
+   * - D39
+     - The sign-off's extraction counts each MIM's plates twice (Cc 4.4% high, storage capacitors
+       4 to 5% high); nbiash couples to the compensation zero's plate
+     - minor
+     - a pending row whose reason starts with 'tool:'; ``make mim-plates`` reruns the loop,
+       settling and memory rows with the plate term removed; nbiash shielded under the capacitor
+     - ``doc/mim_plates.rst``; ``signoff/vsd_amp.toml``
+     - every loop, settling and memory row holds with the plate term removed (phase margin 0.4 to
+       0.7 deg lower, 75.5 deg at ff_hot); nbiash to the zero plate 7.45 to 2.23 fF

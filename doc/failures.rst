@@ -258,3 +258,8 @@ Repairs of the drawn column
   the 100 uV limit, because the read at 0.9 us fell inside the amplifier's start-up. Fix: the trim
   pins change 1.3 us into each window and the hold is read at 1.25 us, after the 1 us that the
   settling row allows.
+- The first form of rst's anti-blooming drive, a B source summing the level and the pulse, stopped
+  one transient of the trim bench ("timestep too small" at en's rising edge, ss_cold sample 15 at
+  27 C and 1.8 V) in a whole run of ``make test``. The same deck with rst at a fixed level, or with
+  the sum as a polynomial E source, runs through. Fix: the E source, which gives the same output
+  within 0.01% on a sample that both forms run (tt sample 1).

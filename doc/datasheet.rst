@@ -196,8 +196,8 @@ temperature and setting:
 - Two flat fields (0.2 and 0.8 of full-scale light) are read at code 16 on the column, and their
   difference over the pd swing gives the gain.
 - The real-number model, with coefficients from DC runs of the pixel, amplifier, DAC and mirror at
-  27 C and 1.8 V, gives the gain at every code. The column's offset of Vsd is found from its code-16 gain,
-  and the model picks the code nearest the reference gain.
+  27 C and 1.8 V, gives the gain at every code. The column's offset of Vsd is found from its
+  code-16 gain, and the model picks the code nearest the reference gain.
 - The code is confirmed on the column. After a confirmation the offset is found again at that code,
   and the search ends once the model picks a code already read, after three confirmations at most.
 
@@ -362,7 +362,7 @@ Production trim
 
 Bench ``trim`` trims 20 fixed-seed mismatch samples at each corner, as the production flow does
 (see Gain settings and trim), and judges each against the mismatch-free column at the corner. In
-the CI run of 77c288a the 60 samples took 44 confirming runs on transistors, at most two for a
+the CI run of 03eac97 the 60 samples took 44 confirming runs on transistors, at most two for a
 sample. Where the model picks code 16, the code-16 reading confirms it.
 
 .. list-table::
@@ -402,7 +402,8 @@ separate corner runs are made.
 
 The spread about the samples' mean is judged by ``eupax.trim_spread`` in ``make signoff``, because
 signoff judges each sample against a fixed figure only. It requires all three corners and fails
-when the untrimmed gains spread by less than 0.5% (1 sigma), as samples that do not differ would.
+when the untrimmed gains spread by less than 0.5% (1 sigma), as samples that do not differ would. In the CI run of 77c288a the untrimmed spread was 1.56, 1.68 and 1.46% (1 sigma) and every
+trimmed sample was within 0.74, 0.96 and 0.67% of its corner's mean at tt, ss_cold and ff_hot.
 
 Offsets and the other settings after a mid-gain trim, from the 300 trimmed columns of the Model
 records (the model, mismatch of pixel, amplifier, DAC and mirror drawn):
@@ -487,8 +488,8 @@ W 0.42 um L 0.5 um, diode-connected) at 0.3 nA, 0.33 V at tt, 0.44 V at ss_cold 
 ff_hot. The timing generator must drive rst between this level and vdd. Mrst then spills the excess
 photocurrent to vrst, and pd stays above -0.07 V at ten times full scale. Note that the kit's
 photodiode model does not hold beyond 0.1 V of forward bias, where a transient stops. The 0.65 to
-0.15 V swing is not touched. The level costs leakage at the bright end: Mrst leaks 5.6 pA at pd 0.15 V at ff 85 C, beside
-the photodiode's own 26.6 pA there.
+0.15 V swing is not touched. The level costs leakage at the bright end: Mrst leaks 5.6 pA at pd
+0.15 V at ff 85 C, beside the photodiode's own 26.6 pA there.
 
 Bench ``glint`` reads, at highest gain and code 31 (the largest current), two unmeasured lines, a
 settled dark line, a full-scale line, lines at three and ten times full scale and two dark lines
@@ -523,7 +524,7 @@ Noise
 Read noise is an estimate from .noise at the shs, shr and rd operating points, each source combined
 with the CDS weighting over 1 Hz to 10 MHz, plus the memories' sampled kT/C, referred to pd at the
 highest gain by the gain measured at iout between operating points 10 mV either side on pd (1 to
-1.5% below twice the pixel's own dIpix/dpd). The bench fails when Vsd is more than 1 mV off its
+1.5% below twice the pixel's own dIpix/dpd at tt). The bench fails when Vsd is more than 1 mV off its
 setting or a held bias line is more than 0.05 mV off its diode. Terms at full scale, the worse
 light level, in uV rms (bench ``noise``, CI run of 77c288a):
 

@@ -58,8 +58,8 @@ the blocks stacked as drawn.
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the design, its ports and timing, every
 row at every corner, the crossings, power, area, trim, noise and the model's records. The figures
 below are from the CI run of 77c288a on a clean clone (`.ci/run`, 2853 s of wall time on 8
-cores shared with other design runs), at the three corners of the specification (tt 1.8 V 27 C; ss 1.71 V -20 C, res and cap
-high; ff 1.89 V 85 C, res and cap low). In `signoff/eupax.toml` the pixel, amplifier, mirror and
+cores shared with other design runs), at the three corners of the specification (tt 1.8 V 27 C;
+ss 1.71 V -20 C, res and cap high; ff 1.89 V 85 C, res and cap low). In `signoff/eupax.toml` the pixel, amplifier, mirror and
 memory are simulated as extracted from their layout and the DAC as schematic (signoff labels such
 a mixed run "schematic").
 
@@ -104,11 +104,11 @@ to a copy:
 
 The CI run of 77c288a took 2853 s of wall time, 2314 s of it the rows of the column's
 configuration, over the 30 minutes that CI must keep. That run shared the 8 cores with another
-design's simulations (load about 10), and a run of the same rows on 6 free cores took 2028 s
-(commit 09b342c), so the figure on 8 free cores is not yet measured. The CI run
-of 03eac97 took 1175 s on 8 cores; since then the glint, mirror-step and switched first-line runs
-and the model's DAC-step fault were added. The trim row is the largest part: the code is now searched on the model and
-confirmed on transistors, and its 60 sample runs took 244 gain measurements on the extracted column
+design's simulations (load about 10). `make test` alone on 6 cores of its own took 2028 s (commit
+09b342c), so the figure on 8 free cores is not yet measured. The CI run of 03eac97 took 1175 s on
+8 cores; since then the glint, mirror-step and switched first-line runs and the model's DAC-step
+fault were added. In that run the trim row was the largest part: the code is searched on the
+model and confirmed on transistors, and its 60 sample runs took 244 gain measurements on the extracted column
 (2.75, 4.65 and 4.8 a sample at tt, ss_cold and ff_hot), against 327 when the code was searched on
 transistors (the CI run of e96eacd). The sum of the sample runs' times fell from 9015 s to 4469 s,
 though the earlier run shared the machine with another bench.

@@ -43,8 +43,8 @@ xshr2tn shr2_t shr2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xshr2tp shr2_t shr2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * late copies of shs and shr
-* The pedestal, the output cascode and the park switch must let go only after the gate
-* switches have opened. L 1 inverters put about 1 ns between them at every corner.
+* The pedestal, the output cascode's drain switch and the park switch must let go only after the
+* gate switches have opened. L 1 inverters put about 1 ns between them at every corner.
 xshslbn shs_lb shs_t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xshslbp shs_lb shs_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xshsln shs_l shs_lb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -75,26 +75,20 @@ xpinn ib_ped en_t vcn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xpinp ib_ped en_b vcn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvcnoff vcn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output cascode gate
-* W/L 1/29 at 1 uA gives vcn 1.06 to 1.12 V over the corners, where the threshold and
-* mobility drifts cancel; that leaves the output storage device saturated at 11 uA and its
-* cascode saturated at 1 uA
-xbiasn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* signal cascode gate and pedestal reference
-* L 20 sinks 0.6 uA. The lvt diode runs at gm/ID 3.5, so vcp sits a threshold and about
-* 0.6 V below vdd (0.68 V tt, 0.47 V ss_cold, 0.89 V ff_hot) and follows the storage device.
-xbiassink vcp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* current references
+* The long nfets keep out of the kit's bin for W 0.42 to 0.55 and L 8 to 20, whose output
+* conductance turns negative at ss. The W 0.42 L 20 sink that stood here had no operating point
+* of its own at ss and stopped every transient at ss 85 C 1.71 V.
+xbiasn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbiassink vcp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xbiasp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvcpoff vcp en_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* SIGNAL MEMORY ENABLE
-* The held signal current is not used during rd, so the cascode gate is parked at vdd then; that
-* saves 0.35 uW at highest gain and full scale. The output gates' switches then see cds pulled
-* low by the mirror, whose leak moves the read by under 0.01% of full scale at 85 C.
-xcascn vcp rd_b vcpc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcascp vcp rd_t vcpc vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcascoff vcpc rd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.4 uA for the output amplifier, on a reference of its own because vcp takes a 60 mV kick
+* when the pedestal switch opens and needs 0.5 us to recover.
+xbiasqsink vcq vcn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xbiasq vcq vcq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvcqoff vcq en_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SIGNAL MEMORY
 * Two equal halves on one drain node and cascode. The first samples in every setting; the second
@@ -104,8 +98,37 @@ xcascoff vcpc rd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * gm/ID 5.4 at 9 uA (x2 full scale, a half); W 14 holds cds at 0.95 V or more at x1 full scale,
 * 1.71 V, 85 C, where a narrower half costs the memory its accuracy
 xsigstore sigdrain siggate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* gm/ID 14 at 18 uA, so its Vsg moves little over the 1.5 to 18 uA range
-xsigcasc cds vcpc sigdrain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* cascode and its drain regulation
+* xsigamp holds sigdrain one of its own Vsg under vdd and drives the cascode gate. It carries a
+* fourteenth of the held current, copied by a replica of the storage device, so the storage drain
+* follows the storage device's own Vsg with the current: the cascode stays 0.14 V or more inside
+* saturation at the end of shs, where cds equals the held gate, and the storage device at most
+* 0.12 V into triode at full scale (fs 85 C 1.71 V). The drain then stays where it was sampled
+* through shr. A fixed cascode gate cannot do both at ff_hot: set to keep the cascode saturated at
+* dark, it left the storage device 0.2 V into triode at full scale and the memory 5% of full scale
+* out. A fixed amplifier current did the same at 85 C, where the storage device's drain noise
+* took the read noise to 1.5 mV.
+* W 40 L 0.5: Vdsat 0.04 to 0.11 V over 1.5 to 16 uA
+xsigcasc cds sigcasgate sigdrain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* lvt at L 1, so its Vsg tracks the storage device's threshold
+xsigamp sigcasgate sigdrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* replica of one half at a fourteenth of its W/L, cut off with en so it draws nothing in
+* power-down
+xsigrepsw repsrc en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsigrep repd siggate repsrc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1:1 mirror into the amplifier, at W/L 0.05 to keep its noise, which the amplifier puts on the
+* storage drain, out of the read noise (818 uV at fs 85 C 1.71 V with W 1 L 4, 754 uV with this).
+* Its gate is a node of its own because the sink falls into triode in rd, and its gate charge on
+* vcn moved the output amplifier by 7 mV.
+xsigrepn repd repd vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xsigampsink sigcasgate repd vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* cascode park, while en is low
+* The gate is not parked in rd, although the held signal is spent then and runs into the park:
+* swinging it to vdd kicked vcn through their wiring and left iout 0.12% of full scale off 0.2 us
+* into rd at ff_hot.
+xsigoff sigcasgate en_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * gate switch
 xsigswn cds shs_t siggate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -145,19 +168,26 @@ xpedswp peddrain shr_lb cds vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218
 xoutstore1 outdrain outgate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xoutstore2 outdrain outgate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
 
-* cascodes to cds (shr) and to iout (rd)
-* Equal devices on one vcn, so the storage drain sits at the same voltage in sample and read.
-* gm/ID 16 at 9 uA.
-xoutcascs cds casgate_s outdrain vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xoutcascr iout casgate_r outdrain vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* cascode gate switches
-xcassn vcn shr_l casgate_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcassp vcn shr_lb casgate_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcassoff casgate_s shr_lb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcasrn vcn rd_t casgate_r vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcasrp vcn rd_b casgate_r vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcasroff casgate_r rd_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* cascode, its drain regulation and its drain switches
+* One cascode serves shr and rd, so the storage drain sits at one voltage in sample and read, and
+* its gate is never switched. xoutamp holds outdrain at its own Vgs, about 0.17 V under the
+* storage gate at dark, which keeps the cascode 0.11 V or more inside saturation at the end of shr.
+* The drain goes to cds in shr and to iout in rd, through switches, and iout is within 0.1% of
+* full scale of its final value 0.1 us into rd.
+* W 20 L 1: Vdsat 0.04 to 0.09 V over 1.2 to 10.7 uA
+xoutcasc outcd outcasgate outdrain vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* lvt at W/L 60 and 0.4 uA, in weak inversion
+xoutamp outcasgate outdrain vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* vcq's 0.4 uA
+xoutampsrc outcasgate vcq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutoff outcasgate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* drain switches
+* W 0.84 drops at most 0.2 V at 10.7 uA (ss_cold), which the cascode's margin absorbs at full
+* scale
+xcdsn outcd shr_l cds vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcdsp outcd shr_lb cds vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xioutn outcd rd_t iout vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xioutp outcd rd_b iout vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * gate switch
 xoutswn cds shr_t outgate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1314,13 +1314,17 @@ def memory_rows():
     n, p = "n", "p"
 
     analog_n = MemoryRow(n, [
-        fingers(n, 0.42, ["vcn", "vss"], [("vcn", 12)]),
-        fingers(n, 5, ["cds", "outdrain", "iout"], [("casgate_s", 1), ("casgate_r", 1)]),
+        fingers(n, 0.6, ["repd", "vss"], [("repd", 12)]),
+        fingers(n, 1, ["vcn", "vss"], [("vcn", 8)]),
+        fingers(n, 5, ["outcd", "outdrain", "outcd"], [("outcasgate", 1), ("outcasgate", 1)]),
         fingers(n, 0.9, ["vss", "vss", "outdrain", "vss", "outdrain", "vss", "vss"],
             [("vss", 4), ("outgate", 4), ("outgateb", 4), ("outgateb", 4), ("outgate", 4), ("vss", 4)], lvt=True),
-        fingers(n, 5, ["iout", "outdrain", "cds"], [("casgate_r", 1), ("casgate_s", 1)]),
+        fingers(n, 5, ["outcd", "outdrain", "outcd"], [("outcasgate", 1), ("outcasgate", 1)]),
+        fingers(n, 5, ["vss", "outcasgate", "vss", "outcasgate", "vss", "outcasgate", "vss"], [("outdrain", 0.5)] * 6,
+            lvt=True),
         fingers(n, 2.4, ["parknode", "vss"], [("parknode", 4)]),
-    ], centre=2)
+        fingers(n, 0.6, ["sigcasgate", "vss"], [("repd", 12)]),
+    ], centre=3)
 
     logic_n = MemoryRow(n, [
         fingers(n, 0.42, ["siggate", "cds"], ["shs_t"]),
@@ -1328,7 +1332,7 @@ def memory_rows():
         fingers(n, 0.42, ["en_b", "vss"], ["en"], space=1.0),
         fingers(n, 0.42, ["en_t", "vss"], ["en_b"]),
         fingers(n, 0.42, ["ib_ped", "vcn", "vss"], ["en_t", "en_b"]),
-        fingers(n, 0.84, ["vcp", "vcpc"], ["rd_b"]),
+        fingers(n, 0.42, ["outcasgate", "vss"], ["en_b"]),
         fingers(n, 0.42, ["shs_b", "vss"], ["shs"]),
         fingers(n, 0.42, ["shs_t", "vss"], ["shs_b"]),
         fingers(n, 0.84, ["shs2_b", None, "vss"], ["shs", "gsel"]),
@@ -1346,11 +1350,11 @@ def memory_rows():
         fingers(n, 0.42, ["park_b", "vss"], ["park_t"]),
         fingers(n, 0.42, ["cds", "parknode"], ["park_t"]),
         fingers(n, 0.42, ["peddrain", "cds"], ["shr_l"]),
-        fingers(n, 0.42, ["vcn", "casgate_s", "vss"], ["shr_l", "shr_lb"]),
-        fingers(n, 0.42, ["vcn", "casgate_r", "vss"], ["rd_t", "rd_b"]),
+        fingers(n, 0.84, ["outcd", "cds"], ["shr_l"]),
+        fingers(n, 0.84, ["iout", "outcd"], ["rd_t"]),
         fingers(n, 0.42, ["rd_b", "vss"], ["rd"]),
         fingers(n, 0.42, ["rd_t", "vss"], ["rd_b"]),
-        fingers(n, 0.42, ["vcp", "vss"], [("vcn", 20)]),
+        fingers(n, 0.6, ["vcp", "vss", "vcq"], [("vcn", 8), ("vcn", 12)]),
         fingers(n, 0.42, ["vss", "outgateb"], [("gsel_b", 1)]),
         fingers(n, 0.42, ["outgateb", "cds"], ["shr2_t"]),
         fingers(n, 0.42, ["cds", "siggateb"], ["shs2_t"]),
@@ -1360,11 +1364,10 @@ def memory_rows():
         fingers(p, 0.42, ["siggate", "cds"], [("shs_b", 1)], lvt=True),
         fingers(p, 0.42, ["cds", "outgate"], [("shr_b", 1)], lvt=True),
         fingers(p, 0.84, ["en_b", "vdd"], ["en"], space=1.0),
-        fingers(p, 0.84, ["en_t", "vdd"], ["en_b"]),
+        fingers(p, 0.84, ["en_t", "vdd", "repsrc"], ["en_b", "en_b"]),
         fingers(p, 0.42, ["ib_ped", "vcn"], [("en_b", 1)], lvt=True),
         fingers(p, 0.42, ["vcp", "vdd"], ["en_t"]),
-        fingers(p, 0.84, ["vcp", "vcpc"], [("rd_t", 1)], lvt=True),
-        fingers(p, 0.42, ["vcpc", "vdd"], ["rd_b"]),
+        fingers(p, 0.42, ["vcq", "vdd", "sigcasgate"], ["en_t", "en_t"]),
         fingers(p, 0.84, ["shs_b", "vdd"], ["shs"]),
         fingers(p, 0.84, ["shs_t", "vdd"], ["shs_b"]),
         fingers(p, 0.84, ["vdd", "shs2_b", "vdd"], ["shs", "gsel"]),
@@ -1382,7 +1385,8 @@ def memory_rows():
         fingers(p, 0.84, ["park_b", "vdd"], ["park_t"]),
         fingers(p, 0.42, ["cds", "parknode"], [("park_b", 1)], lvt=True),
         fingers(p, 0.42, ["peddrain", "cds"], [("shr_lb", 1)], lvt=True),
-        fingers(p, 0.42, ["casgate_s", "vcn", "casgate_r"], [("shr_lb", 1), ("rd_b", 1)], lvt=True),
+        fingers(p, 0.84, ["outcd", "cds"], [("shr_lb", 1)], lvt=True),
+        fingers(p, 0.84, ["iout", "outcd"], [("rd_b", 1)], lvt=True),
         fingers(p, 0.84, ["rd_b", "vdd"], ["rd"]),
         fingers(p, 0.84, ["rd_t", "vdd"], ["rd_b"]),
         fingers(p, 0.42, ["outgateb", "cds"], [("shr2_b", 1)], lvt=True, space=1.0),
@@ -1393,19 +1397,22 @@ def memory_rows():
     cascode = ["sigdrain", "cds", "sigdrain", "cds", "sigdrain"]
     analog_p = MemoryRow(p, [
         fingers(p, 1.68, ["peddrain", "vdd"], [("vcp", 16)], lvt=True),
-        fingers(p, 5, cascode, [("vcpc", 0.5)] * 4, lvt=True),
+        fingers(p, 1, ["repd", "repsrc"], [("siggate", 4)], lvt=True),
+        fingers(p, 5, ["vdd", "sigcasgate"], [("sigdrain", 1)], lvt=True),
+        fingers(p, 5, cascode, [("sigcasgate", 0.5)] * 4, lvt=True),
         fingers(p, 7, ["vdd", "vdd", "sigdrain", "vdd", "sigdrain", "vdd", "vdd"],
             [("vdd", 4), ("siggate", 4), ("siggateb", 4), ("siggateb", 4), ("siggate", 4), ("vdd", 4)], lvt=True),
-        fingers(p, 5, cascode, [("vcpc", 0.5)] * 4, lvt=True),
+        fingers(p, 5, cascode, [("sigcasgate", 0.5)] * 4, lvt=True),
         fingers(p, 0.42, ["vcp", "vdd"], [("vcp", 8)], lvt=True),
-    ], centre=2)
+        fingers(p, 0.42, ["vcq", "vdd", "outcasgate"], [("vcq", 4), ("vcq", 4)], lvt=True),
+    ], centre=4)
     return [analog_n, logic_n, logic_p, analog_p]
 
 
 PORTS = ["vdd", "vss", "en", "shs", "shr", "rd", "gsel", "ib_ped", "cds", "iout"]
 PROBED = ["siggate", "siggateb", "outgate", "outgateb"]
 ANALOG = {"cds", "iout", "ib_ped", "peddrain", "sigdrain", "outdrain", "parknode",
-          "vcn", "vcp", "vcpc", "casgate_s", "casgate_r"}
+          "vcn", "vcp", "vcq", "sigcasgate", "outcasgate", "outcd", "repd", "repsrc"}
 CAP_SIDE = {"siggate": "left", "outgate": "left", "siggateb": "right", "outgateb": "right"}
 
 

@@ -37,11 +37,28 @@ vped pedsource ib_ped 0
 xmem vdd 0 en shs shr rd gsel ib_ped cds iout cds_memory
 xadc iout 0 bench_adc
 
+* EARLY READ WINDOWS
+* The transient's 100 ns step limit leaves the 20 ns windows 50 ns and 0.2 us into the measured
+* rd without a point, so this source's corners put one every 5 ns in each.
+vmark mark 0 pwl(0 0 {tline + 6.040u} 0 {tline + 6.045u} 1 {tline + 6.050u} 0 {tline + 6.055u} 1 {tline + 6.060u} 0
++ {tline + 6.190u} 0 {tline + 6.195u} 1 {tline + 6.200u} 0 {tline + 6.205u} 1 {tline + 6.210u} 0)
+
+* CASCODE PROBES
+* Copies of xsigcasc and xoutcasc whose terminals follow the memory's own through ideal sources,
+* so their vdsat is that of the memory's cascodes at every instant. Extraction renames the
+* memory's devices, so their own operating points cannot be read.
+epsigd psigd 0 cds 0 1
+epsigg psigg 0 xmem.sigcasgate 0 1
+epsigs psigs 0 xmem.sigdrain 0 1
+xpsig psigd psigg psigs vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+epoutd poutd 0 xmem.outcd 0 1
+epoutg poutg 0 xmem.outcasgate 0 1
+epouts pouts 0 xmem.outdrain 0 1
+xpout poutd poutg pouts 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 .csparam tfirst = {tline}
 
 .control
-save v(cds) i(vpix) i(vkeep) i(vmirvss) i(vped) i(v.xadc.viadc)
-
 * POINTS
 * dark, mid and full at x1, then x2, then the lowest gain at dark
 setplot const
@@ -75,6 +92,10 @@ let pedestal = vector(7) * 0
 let cds_shs = vector(7) * 0
 let cds_shr = vector(7) * 0
 let memory_shs = vector(7) * 0
+let sig_margin = vector(7) * 0
+let out_margin = vector(7) * 0
+let read_50ns = vector(7) * 0
+let read_200ns = vector(7) * 0
 let point = 0
 
 * RUNS
@@ -86,6 +107,8 @@ while point < 7
   alterparam isig = $&isig_value
   alterparam irst = $&irst_value
   reset
+  save v(cds) i(vpix) i(vkeep) i(vmirvss) i(vped) i(v.xadc.viadc) v(xmem.sigdrain) v(xmem.outcd)
+  save v(xmem.outdrain) @m.xpsig.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xpout.msky130_fd_pr__nfet_01v8[vdsat]
   let tstop = tfirst + 7.6u
   tran 2n $&tstop 0 100n
 
@@ -98,6 +121,11 @@ while point < 7
   let tped1 = tfirst + 5.8u
   let trd0 = tfirst + 6.3u
   let trd1 = tfirst + 7.45u
+  let trd_end = tfirst + 7.49u
+  let t50a = tfirst + 6.04u
+  let t50b = tfirst + 6.06u
+  let t200a = tfirst + 6.19u
+  let t200b = tfirst + 6.21u
 
   let input = i(vpix) + i(vkeep)
   let mirror_out = i(vmirvss) - input
@@ -109,6 +137,24 @@ while point < 7
   meas tran cds_end_shs find v(cds) at=$&tshs
   meas tran cds_end_shr find v(cds) at=$&tshr
   meas tran mirror_shs avg mirror_out from=$&tshs0 to=$&tshs
+  meas tran read_50 avg read from=$&t50a to=$&t50b
+  meas tran read_200 avg read from=$&t200a to=$&t200b
+
+  * cascode margins, Vds - Vdsat: the signal cascode's at the ends of shs and shr, the output
+  * cascode's at the ends of shr and rd. The held signal is spent after shr and runs into the park
+  * in rd, which leaves the signal cascode in triode, and the output cascode's drain is open in shs.
+  let sig_vds = v(xmem.sigdrain) - v(cds)
+  let sig_vdsat = abs(@m.xpsig.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let out_vds = v(xmem.outcd) - v(xmem.outdrain)
+  let out_vdsat = @m.xpout.msky130_fd_pr__nfet_01v8[vdsat]
+  meas tran sig_vds_shs find sig_vds at=$&tshs
+  meas tran sig_vdsat_shs find sig_vdsat at=$&tshs
+  meas tran sig_vds_shr find sig_vds at=$&tshr
+  meas tran sig_vdsat_shr find sig_vdsat at=$&tshr
+  meas tran out_vds_shr find out_vds at=$&tshr
+  meas tran out_vdsat_shr find out_vdsat at=$&tshr
+  meas tran out_vds_rd find out_vds at=$&trd_end
+  meas tran out_vdsat_rd find out_vdsat at=$&trd_end
 
   let const.output[point] = read_avg
   let const.input_step[point] = input_shs - input_shr
@@ -116,6 +162,16 @@ while point < 7
   let const.cds_shs[point] = cds_end_shs
   let const.cds_shr[point] = cds_end_shr
   let const.memory_shs[point] = mirror_shs
+  let sig_margins = vector(2)
+  let sig_margins[0] = sig_vds_shs - sig_vdsat_shs
+  let sig_margins[1] = sig_vds_shr - sig_vdsat_shr
+  let const.sig_margin[point] = vecmin(sig_margins)
+  let out_margins = vector(2)
+  let out_margins[0] = out_vds_shr - out_vdsat_shr
+  let out_margins[1] = out_vds_rd - out_vdsat_rd
+  let const.out_margin[point] = vecmin(out_margins)
+  let const.read_50ns[point] = read_50 - read_avg
+  let const.read_200ns[point] = read_200 - read_avg
   destroy all
   let point = point + 1
 end
@@ -157,6 +213,26 @@ let cds_shr_x2_dark = cds_shr[3]
 let cds_shr_x2_full = cds_shr[5]
 let cds_shr_low_dark = cds_shr[6]
 
+* worst cascode margins over the points
+let sig_cascode_margin_v = vecmin(sig_margin)
+let out_cascode_margin_v = vecmin(out_margin)
+let cascode_margins = vector(2)
+let cascode_margins[0] = sig_cascode_margin_v
+let cascode_margins[1] = out_cascode_margin_v
+let cascode_margin_v = vecmin(cascode_margins)
+
+* iout 50 ns and 0.2 us into rd against its average from 0.3 us, in % of that gain's full scale
+let scale = vector(7)
+let scale[0] = full_x1
+let scale[1] = full_x1
+let scale[2] = full_x1
+let scale[3] = full_x2
+let scale[4] = full_x2
+let scale[5] = full_x2
+let scale[6] = full_x1
+let read_50ns_pct = vecmax(abs(100 * read_50ns / scale))
+let read_200ns_pct = vecmax(abs(100 * read_200ns / scale))
+
 * signal memory current in shs, the mirror output by KCL at cds (pedestal off)
 let signal_memory_low_dark_ua = 1e6 * memory_shs[6]
 
@@ -165,6 +241,8 @@ print dark_offset_x1_na dark_offset_x2_na dark_offset_low_na
 print cds_shs_x1_dark cds_shs_x1_full cds_shs_x2_dark cds_shs_x2_full cds_shs_low_dark
 print cds_shr_x1_dark cds_shr_x1_full cds_shr_x2_dark cds_shr_x2_full cds_shr_low_dark
 print signal_memory_low_dark_ua
+print cascode_margin_v sig_cascode_margin_v out_cascode_margin_v
+print read_50ns_pct read_200ns_pct
 .endc
 
 .end

@@ -173,7 +173,7 @@ xoutstore2 outdrain outgate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 ad=0.2
 * its gate is never switched. xoutamp holds outdrain at its own Vgs, about 0.17 V under the
 * storage gate at dark, which keeps the cascode 0.11 V or more inside saturation at the end of shr.
 * The drain goes to cds in shr and to iout in rd, through switches, and iout is within 0.1% of
-* full scale of its final value 0.1 us into rd.
+* full scale of its final value 0.11 us into rd (ff_hot, extracted).
 * W 20 L 1: Vdsat 0.04 to 0.09 V over 1.2 to 10.7 uA
 xoutcasc outcd outcasgate outdrain vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * lvt at W/L 60 and 0.4 uA, in weak inversion

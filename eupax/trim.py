@@ -1,5 +1,9 @@
 import argparse
+import fcntl
+import hashlib
+import json
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -136,23 +140,66 @@ def deck(header, netlist, conditions, code, vref1, vref2, vrst):
     return "\n".join(lines)
 
 
-class Column:
-    """Runs the gain measurements of one sample at one corner, each in its own ngspice run."""
+GAIN_VALUES = ["pd_shs_1", "pd_shr_1", "pd_shs_2", "pd_shr_2", "iout_1", "iout_2"]
 
-    def __init__(self, folder, header, netlist, vref1, vref2, vrst):
+
+def reference_key(text, header, netlist):
+    """Digest of a mismatch-free deck: its text with the sample's folder taken out, and every file
+    it reads. The header's title and seed are left out, because a run without mismatch does not
+    depend on them; anything else that differs (a corner, a patched netlist) gives another key."""
+    folder = str(Path(header).parent)
+    digest = hashlib.sha256(text.replace(folder, "SAMPLE").encode())
+    header_text = Path(header).read_text()
+    header_text = re.sub(r"\A\*[^\n]*\n", "", header_text)
+    digest.update(re.sub(r"\bseed=\d+", "", header_text).encode())
+    for path in (netlist, ROOT / "cells/column.spice", ROOT / "cells/trim_logic_cosim.spice",
+                 ROOT / "benches/common/line.inc", ROOT / "benches/common/sources.inc"):
+        digest.update(Path(path).read_bytes())
+    return digest.hexdigest()[:24]
+
+
+class Column:
+    """Runs the gain measurements of one sample at one corner, each in its own ngspice run.
+
+    A run without mismatch (the reference column) is the same for every sample of a corner, so the
+    first sample to need it runs it and leaves its figures in the bench's shared folder; the others
+    wait on its lock and read them. The sample's own folder names the run that made them."""
+
+    def __init__(self, folder, header, netlist, vref1, vref2, vrst, shared=None):
         self.folder, self.header, self.netlist = Path(folder), header, netlist
         self.vref1, self.vref2, self.vrst = vref1, vref2, vrst
+        self.shared = Path(shared) if shared is not None else self.folder.parent / "reference_runs"
         self.runs = 0
+        self.shared_runs = 0
         self.levels = None
 
-    def gain(self, conditions, code):
+    def measure(self, conditions, code):
+        text = deck(self.header, self.netlist, conditions, code, self.vref1, self.vref2, self.vrst)
+        if conditions.mismatch:
+            return self.run(text)
+        self.shared.mkdir(parents=True, exist_ok=True)
+        record = self.shared / f"{reference_key(text, self.header, self.netlist)}.json"
+        with open(record.with_suffix(".lock"), "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if record.exists():
+                known = json.loads(record.read_text())
+                self.shared_runs += 1
+                (self.folder / f"reference{self.shared_runs:02d}.txt").write_text(f"figures of {known['log']}\n")
+                return known["values"]
+            values = self.run(text)
+            record.write_text(json.dumps({"log": str(self.folder / f"gain{self.runs:02d}.log"), "values": values}))
+            return values
+
+    def run(self, text):
         self.runs += 1
-        name = f"gain{self.runs:02d}"
-        log = model.run_deck(self.folder, name, deck(self.header, self.netlist, conditions, code, self.vref1, self.vref2, self.vrst))
-        values = figures.read(log, ["pd_shs_1", "pd_shr_1", "pd_shs_2", "pd_shr_2", "iout_1", "iout_2"])
+        log = model.run_deck(self.folder, f"gain{self.runs:02d}", text)
+        return figures.read(log, GAIN_VALUES)
+
+    def gain(self, conditions, code):
+        values = self.measure(conditions, code)
         swing = values["pd_shs_1"] - values["pd_shs_2"]
         if swing < 0.1:
-            raise SimulationFailed(f"the flat fields of {log} are {swing:.3f} V apart")
+            raise SimulationFailed(f"the flat fields of the code-{code} run of {conditions} are {swing:.3f} V apart")
         self.levels = [(values["pd_shs_1"], values["pd_shr_1"]), (values["pd_shs_2"], values["pd_shr_2"])]
         return (values["iout_2"] - values["iout_1"]) / swing
 
@@ -212,6 +259,7 @@ def trim(column, relative_model, corner):
         "sample_gain_ua_per_v": held * 1e6,
         "reference_gain_ua_per_v": corner_reference * 1e6,
         "transistor_runs": column.runs,
+        "shared_reference_runs": getattr(column, "shared_runs", 0),
         "confirmations": len(found) - 1,
         "model_runs": relative_gain.runs,
     }

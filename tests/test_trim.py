@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from eupax import trim
@@ -115,3 +117,55 @@ def test_outside_signoff_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_VREF2", raising=False)
     assert trim.main([]) == 1
     assert "Error" in capsys.readouterr().out
+
+
+def fake_samples(tmp_path, monkeypatch, netlists=("* cells\n", "* cells\n")):
+    """Two samples' folders under one bench folder, and an ngspice stand-in that counts its runs."""
+    runs = []
+
+    def run_deck(folder, name, text):
+        runs.append((Path(folder).name, name, "MC_MM_SWITCH = 0" not in text))
+        log = Path(folder) / f"{name}.log"
+        scale = 1.1 if "MC_MM_SWITCH = 0" not in text else 1.0
+        log.write_text(f"pd_shs_1 = 0.55\npd_shr_1 = 0.65\npd_shs_2 = 0.25\npd_shr_2 = 0.65\niout_1 = 1e-6\niout_2 = {1e-6 + scale * 3e-6}\n")
+        return log
+
+    monkeypatch.setattr(trim.model, "run_deck", run_deck)
+    columns = []
+    for index, netlist_text in enumerate(netlists, start=1):
+        folder = tmp_path / "trim" / f"tt_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "header.spice").write_text(f"* tt sample {index}\n.option seed={index} reltol=1e-4\n")
+        (folder / "cells.spice").write_text(netlist_text)
+        columns.append(trim.Column(folder, str(folder / "header.spice"), str(folder / "cells.spice"), 1.478, 1.55, 0.65))
+    return columns, runs
+
+
+def test_reference_column_runs_once_for_the_samples(tmp_path, monkeypatch):
+    columns, runs = fake_samples(tmp_path, monkeypatch)
+    plain, sample = trim.Conditions(27.0, 1.8, False), trim.Conditions(27.0, 1.8, True)
+    assert columns[0].gain(plain, 16) == pytest.approx(1e-5)
+    assert columns[1].gain(plain, 16) == pytest.approx(1e-5)
+    assert columns[1].levels == [(0.55, 0.65), (0.25, 0.65)]
+    assert columns[1].gain(sample, 16) == pytest.approx(1.1e-5)
+    assert [run[0] for run in runs] == ["tt_sample_1", "tt_sample_2"]
+    assert (columns[0].runs, columns[1].runs, columns[1].shared_runs) == (1, 1, 1)
+    assert "tt_sample_1/gain01.log" in (columns[1].folder / "reference01.txt").read_text()
+
+
+def test_reference_column_runs_again_for_another_netlist_or_code(tmp_path, monkeypatch):
+    columns, runs = fake_samples(tmp_path, monkeypatch, ("* cells\n", "* cells, patched\n"))
+    plain = trim.Conditions(27.0, 1.8, False)
+    columns[0].gain(plain, 16)
+    columns[1].gain(plain, 16)
+    columns[0].gain(plain, 17)
+    columns[0].gain(trim.Conditions(-20.0, 1.71, False), 16)
+    assert len(runs) == 4
+
+
+def test_reference_run_that_fails_is_not_shared(tmp_path, monkeypatch):
+    columns, runs = fake_samples(tmp_path, monkeypatch)
+    monkeypatch.setattr(trim.model, "run_deck", lambda folder, name, text: Path(folder) / "absent.log")
+    with pytest.raises(trim.figures.MissingFigure):
+        columns[0].gain(trim.Conditions(27.0, 1.8, False), 16)
+    assert not list((tmp_path / "trim" / "reference_runs").glob("*.json"))

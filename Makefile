@@ -49,11 +49,26 @@ test: deps rtl layout pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration, whole, then the spread of the trimmed samples about their mean.
+# Every configuration, whole, then the spread of the trimmed samples about their mean. The block
+# configurations and the crossings run beside the column's, each with its own folder under
+# build/signoff, so that their runs fill the cores that the column's last long benches leave idle;
+# their output is printed after the column's, in order, and a failure in any fails the target.
 signoff: rtl layout
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  $(SIGNOFF) run $$config || status=1; \
+	@mkdir -p build/signoff-logs; rm -f build/signoff-logs/*; status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|$(CONFIG)) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.rc ) & \
+	done; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|$(CONFIG)) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  cat build/signoff-logs/$$name.log; \
+	  if [ "$$(cat build/signoff-logs/$$name.rc 2>/dev/null)" != 0 ]; then \
+	    echo "$$config: signoff did not end with exit status 0"; status=1; \
+	  fi; \
 	done; \
 	$(PYTHON) -m eupax.trim_spread build/signoff/eupax/spec/trim --samples 20 || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
@@ -72,13 +87,13 @@ model-records: deps rtl layout
 # table is made outside CI.
 crossings: deps rtl
 	$(SIGNOFF) sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
-	$(PYTHON) -m eupax.crossings build/crossings/spec doc/crossings.rst
+	$(PYTHON) -m eupax.crossings build/crossings/spec doc/crossings.rst --commit $$(git describe --always --dirty)
 
 # MIM PLATES
 # Magic counts each MIM's met4 to met3 plate capacitance beside the kit's device. The loop, settling
 # and memory rows are run on the extracted blocks at the three corners, then rerun from the same
 # decks with that plate term taken out of each netlist, and doc/mim_plates.rst records both.
-MIM_ROWS := phase_margin review_loop_starved vsd_settling review_settle_starved review_memory_error
+MIM_ROWS := phase_margin review_loop_starved vsd_settling review_settle_starved review_memory_error review_cascode_margin review_read_valid
 
 mim-plates: deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) loop settle cds_memory --corner tt,ss_cold,ff_hot --out build/mim_plates

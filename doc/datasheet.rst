@@ -44,9 +44,10 @@ Blocks
      - 828
    * - cds_memory
      - signal memory (pfet lvt) and output memory (nfet lvt), each in two halves (the second used
-       at x2), cascoded, pedestal in shr only, read cascode
-     - 102.3 x 93.2 um
-     - 9537
+       at x2), with cascodes whose gates are regulated from the storage drains, pedestal in shr
+       only, the output cascode's drain switched to cds or iout
+     - 115.0 x 100.1 um
+     - 11517
    * - trim_dac
      - 32-segment ``res_high_po`` string centred on vref1, active-low pfet taps
      - schematic
@@ -57,9 +58,9 @@ Blocks
      - sky130hd cells, placed and routed by the stock OpenROAD flow in a 70 x 70 um die
      - 867 (cells)
 
-The four drawn blocks take 13287 um2. Stacked as the wire loads of the column assume (amplifier,
-mirror and memory under one another, at most 102.3 um wide and 163.4 um tall with the pixel), the
-column without its DAC and logic fills about 16700 um2. The areas of the drawn blocks are their
+The four drawn blocks take 15267 um2. Stacked as the wire loads of the column assume (amplifier,
+mirror and memory under one another, at most 115.0 um wide and 170.3 um tall with the pixel), the
+column without its DAC and logic fills about 19600 um2. The areas of the drawn blocks are their
 bounding boxes as signoff reports them; the logic's is the cell area of the flow's final report,
 126 instances with taps and the buffers that the flow added.
 
@@ -153,7 +154,7 @@ Line timing
      - the output memory tracks I0 + k(Isig - Irst)
    * - rd
      - 6.0 to 7.5 us
-     - the output memory sinks its current from iout, valid from 6.3 us
+     - the output memory sinks its current from iout, valid from 6.2 us
    * - shutter rst
      - 7.6 to 7.95 us
      - starts the integration (120.55 us), which ends when shs falls in the next line
@@ -161,9 +162,11 @@ Line timing
 trim and gsel must be stable from 1 us before en rises to 100 ns after it (the flow's input
 constraints); a change inside a line takes effect at the next line. en must fall in every line,
 because the amplifier's bias lines are sampled again only in shs, and they droop by about 32 mV/ms
-at 85 C while en is held high. The ADC must sample iout from 6.3 us, 0.3 us into rd, because the
-read cascode's gate is switched onto its bias line when rd rises and iout is within 0.1% of full
-scale only 0.15 to 0.2 us later (design-review finding D31, not yet mended).
+at 85 C while en is held high. The ADC may sample iout from 6.2 us, 0.2 us into rd: the output
+cascode's gate stays biased through rd and only its drain is switched to iout, so iout is within
+0.1% of full scale of its average over 6.3 to 7.4 us by then (row ``review_read_valid``, bench
+``cds_memory``, at the three corners and at ss 85 C 1.71 V). The benches average iout over 6.3 to
+7.4 us.
 
 Gain settings and trim
 ----------------------

@@ -314,11 +314,13 @@ otherwise.
      - The memory bench stops with "timestep too small" at 1.71 us at ss 85 C 1.71 V, a case no
        configuration named
      - serious
-     - the case is a crossing (``ss_hot_lowv``) in ``signoff/crossings.toml`` and ``make
-       crossings``; the cause is the W 0.42 L 20 reference sink, in a bin of the kit whose output
-       conductance turns negative at ss, and its mend goes with the cascode bias of D30
-     - bench ``cds_memory`` at ``ss_hot_lowv``
-     - open: listed in ``signoff/pending``; the memory bench is not run there
+     - the cause is the W 0.42 L 20 reference sink, in a bin of the kit (W 0.42 to 0.55, L 8 to 20)
+       whose output conductance turns negative at ss, so that it had no operating point of its own;
+       the memory's long nfets are now W 0.6 to 1 at L 8 to 12; the case is a crossing
+       (``ss_hot_lowv``) in ``signoff/crossings.toml`` and ``make crossings``
+     - bench ``cds_memory`` at ``ss_hot_lowv`` (row ``crossing_memory_error``)
+     - runs through: memory error 0.63% of full scale at ss 85 C 1.71 V, the most of the crossings
+       (``make crossings`` at 52eb7ba, schematic)
    * - D27
      - The trimmed-gain spread check passed with a corner missing or with equal samples
      - serious
@@ -344,24 +346,31 @@ otherwise.
      - The signal memory's cascode is in triode at the end of shs at ff_hot (2 to 7 mV across it
        at dark), because vcp sits 1.0 V under vdd there
      - serious
-     - cascode gates regulated from the storage drains (in design, not landed)
-     - a cascode-margin row on bench ``cds_memory`` (not built)
-     - open: listed in ``signoff/pending``
+     - each cascode's gate is driven by an amplifier from its storage drain: the signal cascode's
+       holds the drain one Vsg under vdd with a fourteenth of the held current, copied by a replica
+       of the storage device; the output cascode's holds its drain one Vgs over vss
+     - bench ``cds_memory``, which prints each cascode's Vds - Vdsat at the ends of shs, shr and rd
+       (rows ``review_cascode_margin``, ``crossing_cascode_margin``)
+     - at least 0.138 V at tt (extracted, run at 52eb7ba) and 0.119 V over the crossings, at fs_cold
+       (``make crossings`` at 52eb7ba, schematic)
    * - D31
      - iout is late at the start of rd (-2.9% of full scale at rd + 50 ns, x2), because the read
        cascode's gate is switched onto vcn
      - serious
-     - the output cascode's gate kept biased and its drain switched instead (in design, not
-       landed); until then the ADC samples iout from rd + 0.3 us, as every bench does
-     - an early-read row on bench ``cds_memory`` (not built)
-     - open: listed in ``signoff/pending``; the valid time is in the datasheet's line timing
+     - one output cascode serves shr and rd with its gate always biased, and its drain is switched
+       to cds or iout; the datasheet gives iout valid from 6.2 us, 0.2 us into rd
+     - bench ``cds_memory`` (row ``review_read_valid``)
+     - iout at rd + 0.2 us within 0.023% of full scale of its window average at tt (extracted, run
+       at 52eb7ba) and 0.002% over the crossings (schematic); at rd + 50 ns it is still 0.5 to 4.9%
+       off, so the ADC must not sample before 6.2 us
    * - D32
      - Read noise of 730 uV rms at ss 85 C 1.71 V, above the design's own 720 uV target
      - minor
      - the case is a crossing (``ss_hot_lowv``) with the read-noise row
      - row ``crossing_read_noise``; ``make crossings``
-     - 741 uV rms at ss 85 C 1.71 V (CI run of 77c288a), the most of the crossings; the 720 uV target is
-       missed there, the 800 uV limit met
+     - 734 uV rms at ss 85 C 1.71 V and 763 uV at fs 85 C 1.71 V, the most of the crossings
+       (``make crossings`` at 52eb7ba, schematic); the 720 uV target is missed at both, the 800 uV
+       limit met
    * - D33
      - The trim search took the model's mirror coefficients from tt at every corner
      - minor

@@ -263,3 +263,25 @@ Repairs of the drawn column
   27 C and 1.8 V) in a whole run of ``make test``. The same deck with rst at a fixed level, or with
   the sum as a polynomial E source, runs through. Fix: the E source, which gives the same output
   within 0.01% on a sample that both forms run (tt sample 1).
+- The memory bench stopped with "timestep too small" at 1.71 us at ss 85 C 1.71 V. The cause is the
+  W 0.42 L 20 reference sink that set vcp: it lies in a bin of the kit (W 0.42 to 0.55, L 8 to 20)
+  whose output conductance turns negative at ss, so it had no operating point of its own there.
+  Fix: the memory's long nfets are W 0.6 to 1 at L 8 to 12, out of that bin.
+- The signal memory's cascode sat in triode at the end of shs at ff_hot (2 to 7 mV across it at
+  dark), because its fixed gate vcp was 1.0 V under vdd there. A fixed gate set to keep it saturated
+  at dark left the storage device 0.2 V into triode at full scale and the memory 5% of full scale
+  out. Fix: the cascode gate is driven by an amplifier that holds the storage drain one of its own
+  Vsg under vdd; its current is a fourteenth of the held current, copied by a replica of the storage
+  device, so the drain follows the storage device's Vsg with the current.
+- With a fixed current in that amplifier, its devices' noise reached the storage drain and the read
+  noise rose to 1.5 mV at 85 C. Fix: the replica current above, and a W 0.6 L 12 mirror into the
+  amplifier (bench ``noise`` at fs 85 C 1.71 V in the sizing runs of this mend, extracted core:
+  818 uV with W 1 L 4, 754 uV with W 0.6 L 12).
+- iout was -2.9% of full scale off its window average 50 ns into rd (x2, full scale), because the
+  read cascode's gate was switched onto vcn when rd rose. Fix: one output cascode serves shr and rd
+  with its gate always biased by an amplifier from outdrain, and its drain is switched to cds or
+  iout instead.
+- Parking the signal cascode's gate at vdd in rd, which saves the spent signal current, kicked vcn
+  through their wiring and left iout 0.12% of full scale off 0.2 us into rd at ff_hot. Fix: the gate
+  is parked only while en is low. The output amplifier's 0.4 uA has its own reference (vcq),
+  because vcp takes a 60 mV kick when the pedestal switch opens and needs 0.5 us to recover.

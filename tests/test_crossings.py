@@ -71,6 +71,12 @@ def test_garbled_value_fails(tmp_path):
 
 
 def test_main_fails_without_runs(tmp_path, capsys):
-    assert crossings.main([str(tmp_path / "absent"), str(tmp_path / "crossings.rst")]) == 1
+    assert crossings.main([str(tmp_path / "absent"), str(tmp_path / "crossings.rst"), "--commit", "abc1234"]) == 1
     assert "cannot write" in capsys.readouterr().out
     assert not (tmp_path / "crossings.rst").exists()
+
+
+def test_heading_names_the_commit(tmp_path):
+    write_runs(tmp_path, values())
+    text = crossings.document(crossings.collect(tmp_path, CORNERS, TABLE), CORNERS, TABLE, commit="abc1234")
+    assert "on the schematic, at commit abc1234." in text

@@ -251,10 +251,11 @@ same run:
 
 The sign-off's extraction counts each MIM's plate capacitance twice (84 aF/um2, beside the kit's
 MIM device), so Cc extracts about 4.4% high and the memory's storage capacitors 4 to 5% high. The
-MIM plate capacitance note, made by ``make mim-plates`` from the runs of commit 9225543, reruns the
+MIM plate capacitance note, made by ``make mim-plates`` from the runs of commit 11eea47, reruns the
 loop, settling and memory rows with that term taken out of the extracted netlists: every row
-holds, the phase margin 0.4 to 0.7 deg lower (75.5 deg at ff_hot), settling 12 to 30 ns faster and
-the memory error 0.005% of full scale higher. The item stands in ``signoff/pending``.
+holds, the phase margin 0.4 to 0.7 deg lower (75.5 deg at ff_hot), settling 12 to 30 ns faster,
+the memory error at most 0.0035% of full scale higher, and the memory's cascode margins and early
+read within 0.05 mV and 0.00005% of full scale of the extracted figures. The item stands in ``signoff/pending``.
 
 Operating points on the schematic (``signoff/schematic.toml``, same run):
 
@@ -671,7 +672,5 @@ What was not run
   analysis.
 - The model's records draw no mismatch of the memory.
 - The second column, which shares the DAC string, is not built.
-- The memory's cascode margins and the early read (design-review findings D30 and D31) and its
-  bench at ss 85 C 1.71 V (D26) are not yet mended. They stand in ``signoff/pending``.
 - The rows with the MIMs' doubled plate capacitance taken out were run once, outside CI.
 - The glint bench runs at the three corners, not at the crossings.

@@ -351,8 +351,9 @@ otherwise.
        of the storage device; the output cascode's holds its drain one Vgs over vss
      - bench ``cds_memory``, which prints each cascode's Vds - Vdsat at the ends of shs, shr and rd
        (rows ``review_cascode_margin``, ``crossing_cascode_margin``)
-     - at least 0.138 V at tt (extracted, run at 52eb7ba) and 0.119 V over the crossings, at fs_cold
-       (``make crossings`` at 52eb7ba, schematic)
+     - at least 0.138, 0.120 and 0.162 V at tt, ss_cold and ff_hot (extracted, ``make mim-plates``
+       runs of 11eea47) and 0.119 V over the crossings, at fs_cold (``make crossings`` at 52eb7ba,
+       schematic)
    * - D31
      - iout is late at the start of rd (-2.9% of full scale at rd + 50 ns, x2), because the read
        cascode's gate is switched onto vcn
@@ -360,9 +361,10 @@ otherwise.
      - one output cascode serves shr and rd with its gate always biased, and its drain is switched
        to cds or iout; the datasheet gives iout valid from 6.2 us, 0.2 us into rd
      - bench ``cds_memory`` (row ``review_read_valid``)
-     - iout at rd + 0.2 us within 0.023% of full scale of its window average at tt (extracted, run
-       at 52eb7ba) and 0.002% over the crossings (schematic); at rd + 50 ns it is still 0.5 to 4.9%
-       off, so the ADC must not sample before 6.2 us
+     - iout at rd + 0.2 us within 0.023, 0.021 and 0.034% of full scale of its window average at
+       tt, ss_cold and ff_hot (extracted, ``make mim-plates`` runs of 11eea47) and 0.002% over the
+       crossings (schematic); at rd + 50 ns it is still 0.5 to 4.9% off, so the ADC must not sample
+       before 6.2 us
    * - D32
      - Read noise of 730 uV rms at ss 85 C 1.71 V, above the design's own 720 uV target
      - minor

@@ -125,14 +125,24 @@ xsigrepn repd repd vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 
 xsigampsink sigcasgate repd vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * cascode park, while en is low
+* At vss, so that the cascode is on when en rises and the amplifier, whose sink is a fourteenth of
+* the held current, only pulls the gate up from below, where the storage drain gives it a full
+* overdrive. Parked at vdd it had to slew down on that sink, and at ss_cold the mirror took
+* 1.13 us to start into the tracking memory. In power-down the storage device charges cds towards
+* vdd and then carries only the mirror's leak.
 * The gate is not parked in rd, although the held signal is spent then and runs into the park:
-* swinging it to vdd kicked vcn through their wiring and left iout 0.12% of full scale off 0.2 us
-* into rd at ff_hot.
-xsigoff sigcasgate en_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* swinging it kicked vcn through their wiring and left iout 0.12% of full scale off 0.2 us into
+* rd at ff_hot.
+* W 0.6 beside the amplifier's sink, in its diffusion, so that sigcasgate stays off the logic row,
+* where its swing in rd coupled 1.4 fF onto the output memory's gate
+xsigoff sigcasgate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * gate switch
+* cds sits near 0.93 V here, where the nfet half is nearly off at ss_cold, so the pfet half sets
+* the gate's settling. W 1.26: a dark gate was 1.1 mV short at the end of shs after a full-scale
+* line with W 0.42 (ss_cold, extracted), 0.02 mV with this, for three times the off-state leak.
 xsigswn cds shs_t siggate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsigswp cds shs_b siggate vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsigswp cds shs_b siggate vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * storage, 3.9 pF beside 0.35 pF of gate
 xsigcap0 siggate vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -144,7 +154,7 @@ xsigcap3 siggate vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * At x1 its gate is parked at vdd; L 1 keeps the park's leak onto the held gate at x2 in the pA range.
 xsigstoreb sigdrain siggateb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xsigswbn cds shs2_t siggateb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsigswbp cds shs2_b siggateb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsigswbp cds shs2_b siggateb vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xsigoffb siggateb gsel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsigcapb0 siggateb vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xsigcapb1 siggateb vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -152,7 +162,8 @@ xsigcapb2 siggateb vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xsigcapb3 siggateb vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * PEDESTAL
-* 1.1 to 1.25 uA from the vcp reference, switched onto cds in shr only
+* 1.1 to 1.25 uA from the vcp reference, switched onto cds in shr, and onto the output storage
+* alone in shs (its precharge, below)
 * L 16 halves its change with cds between dark and full scale (15 nA at ss_cold with L 8)
 xped peddrain vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=16 ad=0.4872 as=0.4872 pd=4.42 ps=4.42
 xpedswn peddrain shr_l cds vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -197,6 +208,17 @@ xoutswp cds shr_b outgate vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 a
 xoutcap0 outgate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xoutcap1 outgate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xoutcap2 outgate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* precharge in shs
+* In shs, while cds belongs to the signal memory, the output storage takes the pedestal current
+* alone, diode-wired through its cascode at outcd, so that every line's shr starts from the dark
+* state whatever the line before held. Its gate settles with a time constant of 0.37 us at dark
+* at ss_cold; starting shr from the last line's value left a dark line after a full-scale line
+* 0.11% of full scale off (lag) there. nfets alone, because outcd sits at the dark gate's
+* 0.4 to 0.7 V; the gate's at L 0.5 to keep its leak in rd low.
+xoutpre outgate shs_t outcd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutpreb outgateb shs2_t outcd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpedpre peddrain shs_l outcd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * second half, its gate parked at vss at x1
 xoutstoreb1 outdrain outgateb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38

@@ -285,3 +285,21 @@ Repairs of the drawn column
   through their wiring and left iout 0.12% of full scale off 0.2 us into rd at ff_hot. Fix: the gate
   is parked only while en is low. The output amplifier's 0.4 uA has its own reference (vcq),
   because vcp takes a 60 mV kick when the pedestal switch opens and needs 0.5 us to recover.
+- The first whole CI run of the regulated memory (commit 1c103b5) failed three rows at ss_cold
+  that the memory's own benches do not judge: ``mirror_startup`` 1.13 us (at most 1),
+  ``review_lag`` 0.109% and ``review_glint_recovery`` 0.103% of full scale (at most 0.1).
+  Three causes, each found by probing the extracted column at ss_cold:
+
+  - The signal cascode's gate was parked at vdd in power-down, and on en's rising edge the
+    amplifier pulled it down only with its sink, a fourteenth of the dark current, so the mirror
+    started into an off cascode. Fix: the gate parks at vss; the amplifier then pulls it up from
+    below, with the storage drain giving it a full overdrive (0.76 us).
+  - After a full-scale line the signal memory's gate was 1.1 mV short of its dark value at the end
+    of shs, because cds sits near 0.93 V where the gate switch's nfet half is nearly off, and its
+    pfet half (W 0.42 L 1) left a 1.5 us time constant on the storage capacitors. Fix: W 1.26.
+  - The output memory's gate settles with a time constant of 0.37 us at dark at ss_cold (its
+    storage capacitance over its gm), so starting shr from the last line's full-scale value left
+    0.5 mV after shr's 2.1 us. Fix: in shs the output storage is diode-wired at outcd to the
+    pedestal current alone, so every shr starts from the dark state. The lag at ss_cold fell to
+    0.040% and the glint recovery to 0.0015%. The memory's own error at ss_cold rose from 0.65 to
+    0.77% of full scale, because every bright line now settles from dark within its shr.

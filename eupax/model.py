@@ -2,6 +2,7 @@ import argparse
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -362,19 +363,25 @@ def memory_point(bench, name, gain2, reset_ua, signal_ua, adc_v=0.9):
 
 
 def memory_coefficients(bench, reset_ua, full_ua):
-    found, outputs = {}, {}
+    """The memory's pedestal, gain and output conductance from seven transients of the memory
+    block. They do not depend on one another, so they run side by side, each ngspice on one
+    thread in its own deck; a failed run fails the whole."""
     mid = (reset_ua + full_ua) / 2
-    for setting, gain2 in ((1, 0), (2, 1)):
-        steps = []
-        for index, signal_ua in enumerate((reset_ua, mid, full_ua)):
-            step, outputs[setting, index] = memory_point(bench, f"memory_x{setting}_{index}", gain2, reset_ua, signal_ua)
-            steps.append(step)
-        offset, slope = fit_line(steps, [outputs[setting, index] for index in range(3)])
-        found[f"i_ped{setting}"], found[f"mem_gain{setting}"] = offset, slope
-
+    points = {(setting, index): (f"memory_x{setting}_{index}", gain2, reset_ua, signal_ua, 0.9)
+              for setting, gain2 in ((1, 0), (2, 1))
+              for index, signal_ua in enumerate((reset_ua, mid, full_ua))}
     # output conductance: the x1 mid-scale point again, with the ADC input 0.1 V lower
-    _, low = memory_point(bench, "memory_adc_low", 0, reset_ua, mid, adc_v=0.8)
-    found["g_out"] = (outputs[1, 1] - low) / 0.1
+    points["adc_low"] = ("memory_adc_low", 0, reset_ua, mid, 0.8)
+    with ThreadPoolExecutor(max_workers=len(points)) as pool:
+        futures = {key: pool.submit(memory_point, bench, *point[:4], adc_v=point[4]) for key, point in points.items()}
+        results = {key: future.result() for key, future in futures.items()}
+
+    found = {}
+    for setting in (1, 2):
+        steps = [results[setting, index][0] for index in range(3)]
+        offset, slope = fit_line(steps, [results[setting, index][1] for index in range(3)])
+        found[f"i_ped{setting}"], found[f"mem_gain{setting}"] = offset, slope
+    found["g_out"] = (results[1, 1][1] - results["adc_low"][1]) / 0.1
     return found
 
 

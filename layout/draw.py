@@ -1361,7 +1361,7 @@ def memory_rows():
         fingers(n, 5, ["vss", "outcasgate", "vss", "outcasgate", "vss", "outcasgate", "vss"], [("outdrain", 0.5)] * 6,
             lvt=True),
         fingers(n, 2.4, ["parknode", "vss"], [("parknode", 4)]),
-        fingers(n, 0.6, ["sigcasgate", "vss"], [("repd", 12)]),
+        fingers(n, 0.6, ["sigcasgate", "vss", "sigcasgate"], [("repd", 12), "en_b"]),
     ], centre=3)
 
     logic_n = MemoryRow(n, [
@@ -1371,6 +1371,8 @@ def memory_rows():
         fingers(n, 0.42, ["en_t", "vss"], ["en_b"]),
         fingers(n, 0.42, ["ib_ped", "vcn", "vss"], ["en_t", "en_b"]),
         fingers(n, 0.42, ["outcasgate", "vss"], ["en_b"]),
+        fingers(n, 0.42, ["outgate", "outcd", "outgateb"], [("shs_t", 0.5), ("shs2_t", 0.5)]),
+        fingers(n, 0.42, ["peddrain", "outcd"], ["shs_l"]),
         fingers(n, 0.42, ["shs_b", "vss"], ["shs"]),
         fingers(n, 0.42, ["shs_t", "vss"], ["shs_b"]),
         fingers(n, 0.84, ["shs2_b", None, "vss"], ["shs", "gsel"]),
@@ -1399,13 +1401,13 @@ def memory_rows():
     ])
 
     logic_p = MemoryRow(p, [
-        fingers(p, 0.42, ["siggate", "cds"], [("shs_b", 1)], lvt=True),
+        fingers(p, 1.26, ["siggate", "cds"], [("shs_b", 1)], lvt=True),
         fingers(p, 0.42, ["cds", "outgate"], [("shr_b", 1)], lvt=True),
         fingers(p, 0.84, ["en_b", "vdd"], ["en"], space=1.0),
         fingers(p, 0.84, ["en_t", "vdd", "repsrc"], ["en_b", "en_b"]),
         fingers(p, 0.42, ["ib_ped", "vcn"], [("en_b", 1)], lvt=True),
         fingers(p, 0.42, ["vcp", "vdd"], ["en_t"]),
-        fingers(p, 0.42, ["vcq", "vdd", "sigcasgate"], ["en_t", "en_t"]),
+        fingers(p, 0.42, ["vcq", "vdd"], ["en_t"]),
         fingers(p, 0.84, ["shs_b", "vdd"], ["shs"]),
         fingers(p, 0.84, ["shs_t", "vdd"], ["shs_b"]),
         fingers(p, 0.84, ["vdd", "shs2_b", "vdd"], ["shs", "gsel"]),
@@ -1428,7 +1430,7 @@ def memory_rows():
         fingers(p, 0.84, ["rd_b", "vdd"], ["rd"]),
         fingers(p, 0.84, ["rd_t", "vdd"], ["rd_b"]),
         fingers(p, 0.42, ["outgateb", "cds"], [("shr2_b", 1)], lvt=True, space=1.0),
-        fingers(p, 0.42, ["cds", "siggateb"], [("shs2_b", 1)], lvt=True),
+        fingers(p, 1.26, ["cds", "siggateb"], [("shs2_b", 1)], lvt=True),
         fingers(p, 0.42, ["siggateb", "vdd"], [("gsel", 1)]),
     ])
 

@@ -116,3 +116,39 @@ def test_outside_signoff_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model.main([]) == 1
     assert "Error" in capsys.readouterr().out
+
+
+class FakeMemoryBench:
+    """Memory runs whose read current is pedestal + gain * step, less g_out * 0.1 V on the low-ADC run."""
+
+    def __init__(self, folder, fail=None):
+        self.folder, self.fail = folder, fail
+
+    def run(self, name, body):
+        log = self.folder / f"{name}.log"
+        if name == self.fail:
+            log.write_text("sunk_shs failed\n")
+            return log
+        k = 2 if name.startswith("memory_x2") else 1
+        signal = {"0": 1.0e-6, "1": 3.0e-6, "2": 5.0e-6}.get(name[-1], 3.0e-6)
+        step = k * (signal - 1.0e-6)
+        pedestal, gain = (1.2e-6, 0.99) if k == 1 else (1.3e-6, 0.98)
+        read = pedestal + gain * step - (2e-8 if name == "memory_adc_low" else 0.0)
+        log.write_text(f"sunk_shs = {k * signal}\nsunk_shr = {k * 1.0e-6}\nread_avg = {read}\n")
+        return log
+
+
+def test_memory_coefficients_from_runs_side_by_side(tmp_path):
+    found = model.memory_coefficients(FakeMemoryBench(tmp_path), 1.0, 5.0)
+    assert found["i_ped1"] == pytest.approx(1.2e-6)
+    assert found["mem_gain1"] == pytest.approx(0.99)
+    assert found["i_ped2"] == pytest.approx(1.3e-6)
+    assert found["mem_gain2"] == pytest.approx(0.98)
+    assert found["g_out"] == pytest.approx(2e-7)
+    assert sorted(path.stem for path in tmp_path.glob("*.log")) == sorted(
+        [f"memory_x{k}_{i}" for k in (1, 2) for i in range(3)] + ["memory_adc_low"])
+
+
+def test_memory_coefficients_fail_with_one_failed_run(tmp_path):
+    with pytest.raises(model.figures.MissingFigure):
+        model.memory_coefficients(FakeMemoryBench(tmp_path, fail="memory_x2_1"), 1.0, 5.0)

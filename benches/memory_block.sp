@@ -64,7 +64,9 @@ while point < 6
   alterparam irst = 2.3e-6
   reset
   let tstop = tfirst + 7.6u
-  tran 2n $&tstop 0 10n
+  * A maximum step of 100 ns, as in the line benches: with 10 ns the power-down line took most of
+  * the run, and every figure came out within 0.002% of full scale of this one (tt, ss_cold, ff_hot).
+  tran 2n $&tstop 0 100n
 
   let tshs0 = tfirst + 3.0u
   let tshs = tfirst + 3.49u

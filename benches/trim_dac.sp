@@ -75,7 +75,9 @@ rgsel gsel_s gsel 1k
 
 .control
 save v(vdd) v(vref1t) v(vref1) v(gsel_q) i(vdac) i(vpin) i(vref1s)
-tran 1n 102.5u 0 5n
+* A maximum step of 20 ns: with 5 ns the settling time was the same and the held levels within
+* 1 nV, at a fifth more run time (tt).
+tran 1n 102.5u 0 20n
 linearize v(vdd) v(vref1t) v(vref1) v(gsel_q) i(vdac) i(vpin) i(vref1s)
 
 * WINDOWS

@@ -45,7 +45,8 @@ Blocks
    * - cds_memory
      - signal memory (pfet lvt) and output memory (nfet lvt), each in two halves (the second used
        at x2), with cascodes whose gates are regulated from the storage drains, pedestal in shr
-       only, the output cascode's drain switched to cds or iout
+       (and into the output memory alone in shs), the output cascode's drain switched to cds or
+       iout
      - 115.0 x 100.1 um
      - 11517
    * - trim_dac
@@ -145,7 +146,8 @@ Line timing
      - Vsd within 1% of final
    * - shs
      - 1.6 to 3.5 us
-     - the signal memory tracks k(Isig + Ika), Ika being the keep-alive current
+     - the signal memory tracks k(Isig + Ika), Ika being the keep-alive current; the output
+       memory takes the pedestal current alone, so that shr starts from the dark state
    * - rst
      - 3.6 to 6.0 us
      - pd held at vrst; at the anti-blooming level outside its pulses

@@ -302,4 +302,10 @@ Repairs of the drawn column
     0.5 mV after shr's 2.1 us. Fix: in shs the output storage is diode-wired at outcd to the
     pedestal current alone, so every shr starts from the dark state. The lag at ss_cold fell to
     0.040% and the glint recovery to 0.0015%. The memory's own error at ss_cold rose from 0.65 to
-    0.77% of full scale, because every bright line now settles from dark within its shr.
+    0.67% of full scale, because every bright line now settles from dark within its shr.
+  - The first drawing of these changes put the cascode's park device in the logic row, and
+    sigcasgate, which moves through rd, ran 1.4 fF from the output memory's gate: iout at
+    rd + 0.2 us rose to 0.080% of full scale off its window average at tt (0.023% before). Taking
+    the three device changes back out of that extracted netlist left the figure where it was,
+    which put the cause in the wiring. Fix: the park device shares the diffusion of the
+    amplifier's sink in the analog row (0.025 to 0.032%).

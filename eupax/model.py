@@ -222,7 +222,8 @@ radc iout adc 100
 viadc adc 0 {adc_v}
 .control
 save i(vsink) i(viadc)
-tran 2n 132.6u 0 10n
+* 100 ns at most, as in the line benches; 10 ns gave the same coefficients to five digits at tt
+tran 2n 132.6u 0 100n
 let read = -i(viadc)
 meas tran sunk_shs avg i(vsink) from=128u to=128.49u
 meas tran sunk_shr avg i(vsink) from=130.4u to=130.89u

@@ -61,14 +61,17 @@ def model_code(relative_gain, offset):
     return min(CODES, key=lambda code: abs(relative_gain(code, offset) - 1))
 
 
-def search(measure, relative_gain, reference_gain):
+def search(measure, relative_gain, reference_gain, known=None):
     """Code from the model, confirmed on transistors.
 
     measure(code) is the sample's gain on transistors, and relative_gain(code, offset) the model's
     gain over its own code-16 gain with the Vsd offset taken from the loop. The sample's offset is
     found from its code-16 gain; after each transistor run it is found again from the code just run,
-    and the search ends once the model picks a code already measured. Returns (code, gain, {code: gain})."""
-    found = {CENTRE: measure(CENTRE)}
+    and the search ends once the model picks a code already measured. known holds gains measured
+    already. Returns (code, gain, {code: gain})."""
+    found = dict(known) if known else {}
+    if CENTRE not in found:
+        found[CENTRE] = measure(CENTRE)
     offset = solve_offset(relative_gain, found[CENTRE] / reference_gain)
     code = model_code(relative_gain, offset)
     for _ in range(1 + CONFIRMATIONS):
@@ -173,12 +176,28 @@ class Column:
         self.shared_runs = 0
         self.levels = None
 
-    def measure(self, conditions, code):
+    def record(self, conditions, code):
         text = deck(self.header, self.netlist, conditions, code, self.vref1, self.vref2, self.vrst)
-        if conditions.mismatch:
-            return self.run(text)
         self.shared.mkdir(parents=True, exist_ok=True)
-        record = self.shared / f"{reference_key(text, self.header, self.netlist)}.json"
+        return text, self.shared / f"{reference_key(text, self.header, self.netlist)}.json"
+
+    def busy(self, conditions, code):
+        """True while another sample is making this mismatch-free run."""
+        _, record = self.record(conditions, code)
+        if record.exists():
+            return False
+        with open(record.with_suffix(".lock"), "w") as lock:
+            try:
+                fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                return True
+            fcntl.flock(lock, fcntl.LOCK_UN)
+        return False
+
+    def measure(self, conditions, code):
+        if conditions.mismatch:
+            return self.run(deck(self.header, self.netlist, conditions, code, self.vref1, self.vref2, self.vrst))
+        text, record = self.record(conditions, code)
         with open(record.with_suffix(".lock"), "w") as lock:
             fcntl.flock(lock, fcntl.LOCK_EX)
             if record.exists():
@@ -243,9 +262,14 @@ def trim(column, relative_model, corner):
     corner that is itself the search condition, the searched gains are the held ones."""
     search_plain = Conditions(SEARCH_TEMP, SEARCH_VDD, mismatch=False)
     search_sample = Conditions(SEARCH_TEMP, SEARCH_VDD, mismatch=True)
+    # While another sample makes the shared reference run, this one makes its own code-16 run
+    # rather than wait; the model's levels still come from the reference run, made last.
+    known = {}
+    if column.busy(search_plain, CENTRE):
+        known[CENTRE] = column.gain(search_sample, CENTRE)
     reference = column.gain(search_plain, CENTRE)
     relative_gain = relative_model(column.levels)
-    code, searched_gain, found = search(lambda code: column.gain(search_sample, code), relative_gain, reference)
+    code, searched_gain, found = search(lambda code: column.gain(search_sample, code), relative_gain, reference, known)
     if corner == search_sample:
         held, corner_reference = searched_gain, reference
     else:

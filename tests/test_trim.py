@@ -88,13 +88,19 @@ def test_out_of_reach_fails():
 
 
 class FakeColumn:
-    def __init__(self, error):
+    def __init__(self, error, busy=False):
         self.runs = 0
         self.levels = [(0.55, 0.65), (0.25, 0.65)]
         self.error = error
+        self.is_busy = busy
+        self.order = []
+
+    def busy(self, conditions, code):
+        return self.is_busy
 
     def gain(self, conditions, code):
         self.runs += 1
+        self.order.append((conditions.mismatch, code))
         error = self.error if conditions.mismatch else 0.0
         drift = 1.0 if conditions.temp == trim.SEARCH_TEMP else 1.2
         return drift * column(error)(code)
@@ -169,3 +175,26 @@ def test_reference_run_that_fails_is_not_shared(tmp_path, monkeypatch):
     with pytest.raises(trim.figures.MissingFigure):
         columns[0].gain(trim.Conditions(27.0, 1.8, False), 16)
     assert not list((tmp_path / "trim" / "reference_runs").glob("*.json"))
+
+
+def test_busy_reference_lets_the_sample_run_first():
+    waiting, free = FakeColumn(0.04, busy=True), FakeColumn(0.04)
+    corner = trim.Conditions(27.0, 1.8, True)
+    late, early = trim.trim(waiting, lambda levels: relative_model(), corner), trim.trim(free, lambda levels: relative_model(), corner)
+    assert waiting.order[:2] == [(True, trim.CENTRE), (False, trim.CENTRE)]
+    assert free.order[:2] == [(False, trim.CENTRE), (True, trim.CENTRE)]
+    assert late == early
+
+
+def test_busy_while_another_sample_holds_the_lock(tmp_path, monkeypatch):
+    import fcntl
+    columns, runs = fake_samples(tmp_path, monkeypatch)
+    plain = trim.Conditions(27.0, 1.8, False)
+    assert not columns[1].busy(plain, 16)
+    _, record = columns[0].record(plain, 16)
+    with open(record.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        assert columns[1].busy(plain, 16)
+    assert not columns[1].busy(plain, 16)
+    columns[0].gain(plain, 16)
+    assert not columns[1].busy(plain, 16)

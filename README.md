@@ -26,7 +26,7 @@ so that columns are trimmed to one gain. Every bias conducts only in the 8 us re
 | pixel | cells/pixel.spice | Mrst nfet; Mtr pfet_01v8_lvt W 0.5 L 0.5 in triode; Msel lvt W 8 L 0.5 | 5.24 x 3.71 um, 19 um2 |
 | vsd_amp | cells/vsd_amp.spice | two-stage Miller amplifier (2.2 pF MIM, nulling res_high_po), bias lines sampled at shs and held, 1 uA keep-alive into sense, power-down | 52.8 x 55.0 um, 2903 um2 |
 | mirror | cells/mirror.spice | self-biased cascode nfet mirror, second output gated by gsel through a transmission gate with an lvt pfet half | 72.0 x 11.5 um, 828 um2 |
-| cds_memory | cells/cds_memory.spice | signal (pfet lvt) and output (nfet lvt) memories in two halves each, the second used at x2; cascodes with gates regulated from the storage drains, pedestal in shr only, the output cascode's drain switched to cds or iout, park clamp | 115.0 x 100.1 um, 11517 um2 |
+| cds_memory | cells/cds_memory.spice | signal (pfet lvt) and output (nfet lvt) memories in two halves each, the second used at x2; cascodes with gates regulated from the storage drains, pedestal in shr and into the output memory alone in shs, the output cascode's drain switched to cds or iout, park clamp | 115.0 x 100.1 um, 11517 um2 |
 | trim_dac | cells/trim_dac.spice | 32-segment res_high_po string centred on vref1, active-low pfet taps | schematic |
 | trim_logic | rtl/trim_logic.sv | trim and gsel registered on en's rising edge, reset to code 16 and x1 | sky130hd cells by the stock OpenROAD flow (`flow/`), 867 um2 of cells |
 | column | cells/column.spice | the blocks wired with estimated loads on the undrawn wiring between them; the logic runs in d_cosim | not drawn |

@@ -155,7 +155,9 @@ row says otherwise; figures on the extracted blocks are in the datasheet.
      - the trim row runs as 60 separate sample runs; the time per transient is recorded
      - the README's run time
      - the code is searched on the model and confirmed on transistors: 244 gain transients in the
-       CI run of 03eac97 (2.75, 4.65 and 4.8 a sample), against 327 when searched on transistors
+       CI run of 03eac97 (2.75, 4.65 and 4.8 a sample), against 327 when searched on transistors;
+       137 in the CI run of 913aaa6, where the mismatch-free column's runs are shared by the samples
+       of a corner
    * - 18
      - The output load and the keep-alive were missing from the power count
      - minor
@@ -328,7 +330,7 @@ otherwise.
        under 0.5%; the specification's row stands in ``signoff/pending`` as one signoff cannot judge
      - unit cases of a missing corner and of equal samples, which fail; ``make signoff``
      - untrimmed spread 1.56, 1.68 and 1.46% (1 sigma) at tt, ss_cold and ff_hot; trimmed samples
-       within 0.96% of their mean (CI run of 77c288a)
+       within 0.79% of their mean (CI run of 913aaa6)
    * - D28
      - No planted fault moved a figure of the model
      - serious
@@ -348,12 +350,15 @@ otherwise.
      - serious
      - each cascode's gate is driven by an amplifier from its storage drain: the signal cascode's
        holds the drain one Vsg under vdd with a fourteenth of the held current, copied by a replica
-       of the storage device; the output cascode's holds its drain one Vgs over vss
+       of the storage device; the output cascode's holds its drain one Vgs over vss. The signal
+       cascode's gate parks at vss in power-down, so that the mirror starts into a cascode that is
+       on, and the output storage is precharged to the pedestal current in shs, so that every shr
+       starts from the dark state (the first CI run of the regulated memory missed
+       ``mirror_startup``, ``review_lag`` and ``review_glint_recovery`` at ss_cold without them)
      - bench ``cds_memory``, which prints each cascode's Vds - Vdsat at the ends of shs, shr and rd
        (rows ``review_cascode_margin``, ``crossing_cascode_margin``)
-     - at least 0.138, 0.120 and 0.162 V at tt, ss_cold and ff_hot (extracted, ``make mim-plates``
-       runs of 11eea47) and 0.119 V over the crossings, at fs_cold (``make crossings`` at 52eb7ba,
-       schematic)
+     - at least 0.137, 0.120 and 0.159 V at tt, ss_cold and ff_hot (extracted core, CI run of
+       913aaa6); ``mirror_startup`` 0.72, 0.77 and 0.89 us, ``review_lag`` at most 0.041%
    * - D31
      - iout is late at the start of rd (-2.9% of full scale at rd + 50 ns, x2), because the read
        cascode's gate is switched onto vcn
@@ -361,10 +366,10 @@ otherwise.
      - one output cascode serves shr and rd with its gate always biased, and its drain is switched
        to cds or iout; the datasheet gives iout valid from 6.2 us, 0.2 us into rd
      - bench ``cds_memory`` (row ``review_read_valid``)
-     - iout at rd + 0.2 us within 0.023, 0.021 and 0.034% of full scale of its window average at
-       tt, ss_cold and ff_hot (extracted, ``make mim-plates`` runs of 11eea47) and 0.002% over the
-       crossings (schematic); at rd + 50 ns it is still 0.5 to 4.9% off, so the ADC must not sample
-       before 6.2 us
+     - iout at rd + 0.2 us within 0.029, 0.025 and 0.032% of full scale of its window average at
+       tt, ss_cold and ff_hot (extracted core, CI run of 913aaa6); at rd + 50 ns it was still 0.5 to
+       4.9% off over the crossings (``make crossings`` at 52eb7ba), so the ADC must not sample before
+       6.2 us
    * - D32
      - Read noise of 730 uV rms at ss 85 C 1.71 V, above the design's own 720 uV target
      - minor

@@ -26,7 +26,7 @@ so that columns are trimmed to one gain. Every bias conducts only in the 8 us re
 | pixel | cells/pixel.spice | Mrst nfet; Mtr pfet_01v8_lvt W 0.5 L 0.5 in triode; Msel lvt W 8 L 0.5 | 5.24 x 3.71 um, 19 um2 |
 | vsd_amp | cells/vsd_amp.spice | two-stage Miller amplifier (2.2 pF MIM, nulling res_high_po), bias lines sampled at shs and held, 1 uA keep-alive into sense, power-down | 52.8 x 55.0 um, 2903 um2 |
 | mirror | cells/mirror.spice | self-biased cascode nfet mirror, second output gated by gsel through a transmission gate with an lvt pfet half | 72.0 x 11.5 um, 828 um2 |
-| cds_memory | cells/cds_memory.spice | signal (pfet lvt) and output (nfet lvt) memories in two halves each, the second used at x2; cascodes with gates regulated from the storage drains, pedestal in shr and into the output memory alone in shs, the output cascode's drain switched to cds or iout, park clamp | 115.0 x 100.1 um, 11517 um2 |
+| cds_memory | cells/cds_memory.spice | signal (pfet lvt) and output (nfet lvt) memories in two halves each, the second used at x2; cascodes with gates regulated from the storage drains, pedestal in shr and into the output memory alone in shs, the output cascode's drain switched to cds or iout, park clamp | 115.8 x 102.1 um, 11820 um2 |
 | trim_dac | cells/trim_dac.spice | 32-segment res_high_po string centred on vref1, active-low pfet taps | schematic |
 | trim_logic | rtl/trim_logic.sv | trim and gsel registered on en's rising edge, reset to code 16 and x1 | sky130hd cells by the stock OpenROAD flow (`flow/`), 867 um2 of cells |
 | column | cells/column.spice | the blocks wired with estimated loads on the undrawn wiring between them; the logic runs in d_cosim | not drawn |
@@ -57,25 +57,27 @@ the blocks stacked as drawn.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the design, its ports and timing, every
 row at every corner, the crossings, power, area, trim, noise and the model's records. The figures
-below are from the CI run of 77c288a on a clean clone (`.ci/run`, 2853 s of wall time on 8
-cores shared with other design runs), at the three corners of the specification (tt 1.8 V 27 C;
+below are from the CI run of 913aaa6 on a clean clone (`.ci/run`, 1648 s of wall time on 8 free
+cores), at the three corners of the specification (tt 1.8 V 27 C;
 ss 1.71 V -20 C, res and cap high; ff 1.89 V 85 C, res and cap low). In `signoff/eupax.toml` the pixel, amplifier, mirror and
 memory are simulated as extracted from their layout and the DAC as schematic (signoff labels such
 a mixed run "schematic").
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Function, worst line's transfer error | at most 5% | 0.541% | 0.768% | 0.600% | column |
-| Gain ratio, highest to lowest | at least 8 | 9.46 | 9.43 | 9.40 | gain |
-| Nonlinearity at mid gain | at most 2.5% FS | 0.745% | 0.610% | 0.420% | linearity |
-| Gain after trim, worst of 20 samples | at most 2% | 0.693% | 1.02% | 0.639% | trim |
-| Same, worst sample from its corner's mean | at most 2% | 0.740% | 0.960% | 0.668% | trim (spread) |
-| Read noise at pd, highest gain (.noise estimate) | at most 800 uV rms | 604 | 543 | 719 | noise |
+| Function, worst line's transfer error | at most 5% | 0.603% | 0.671% | 0.605% | column |
+| Gain ratio, highest to lowest | at least 8 | 9.51 | 9.49 | 9.46 | gain |
+| Nonlinearity at mid gain | at most 2.5% FS | 0.768% | 0.660% | 0.435% | linearity |
+| Gain after trim, worst of 20 samples | at most 2% | 0.650% | 0.619% | 0.768% | trim |
+| Same, worst sample from its corner's mean | at most 2% | 0.668% | 0.652% | 0.790% | trim (spread) |
+| Read noise at pd, highest gain (.noise estimate) | at most 800 uV rms | 604 | 542 | 727 | noise |
 | Vsd loop phase margin | at least 55 deg | 87.6 | 92.5 | 76.2 | loop |
-| Vsd within 1% after enable | at most 1.5 us | 0.742 | 1.05 | 0.747 | settle |
-| Average power | at most 5 uW | 4.25 | | | power |
-| Mirror start-up after power-down | at most 1 us | 0.638 | 0.712 | 0.743 | startup |
-| Model's CDS signal against the column's, mid-scale, mid gain | at most 3% | 0.379% | 0.211% | 0.417% | model |
+| Vsd within 1% after enable | at most 1.5 us | 0.742 | 1.05 | 0.746 | settle |
+| Average power | at most 5 uW | 4.94 | | | power |
+| Mirror start-up after power-down | at most 1 us | 0.716 | 0.772 | 0.887 | startup |
+| Model's CDS signal against the column's, mid-scale, mid gain | at most 3% | 0.442% | 0.115% | 0.450% | model |
+| Memory cascodes inside saturation (project row) | at least 0.1 V | 0.137 | 0.120 | 0.159 | cds_memory |
+| iout at rd + 0.2 us against its window (project row) | at most 0.1% FS | 0.029 | 0.025 | 0.032 | cds_memory |
 | Glint lines (3x, 10x full scale) over the full-scale output | at least 1 | see datasheet | | | glint |
 | Logic bench failures, reset test unknown outputs (Icarus) | 0 | 0, 0 | | | logic |
 | Setup and hold slack, worst of slow and fast, 5% derate | at least 0 ns | 96.9, 0.497 | | | flow |
@@ -83,11 +85,12 @@ a mixed run "schematic").
 
 Every configuration in `signoff/` ended SIGNOFF PASS in that run. The stretch goal of 400 uV rms
 read noise at tt is missed (604 uV) and is printed; the second column that shares the DAC string is
-not built. Both stand in `signoff/pending`.
+not built. Both stand in `signoff/pending`. Average power is within 1.1% of its limit.
 
-`signoff run signoff/eupax.toml --release`, run on the same clone after CI, ended `SIGNOFF PASS
-eupax` (1003 s, release bars on, nothing of signoff's open). No release is cut even so, because the
-project's own pending list still holds a part of the specification, the second column.
+`signoff run signoff/eupax.toml --release` was last run on the clone of 77c288a, after its CI, and
+ended `SIGNOFF PASS eupax` (1003 s, release bars on, nothing of signoff's open); it was not rerun
+on 913aaa6. No release is cut even so, because the project's own pending list still holds a part
+of the specification, the second column.
 
 Five planted faults are caught in CI, each a patch in `tests/cases/faults/` that signoff applies
 to a copy:
@@ -102,16 +105,15 @@ to a copy:
 
 ## Run time
 
-The CI run of 77c288a took 2853 s of wall time, 2314 s of it the rows of the column's
-configuration, over the 30 minutes that CI must keep. That run shared the 8 cores with another
-design's simulations (load about 10). `make test` alone on 6 cores of its own took 2028 s (commit
-09b342c), so the figure on 8 free cores is not yet measured. The CI run of 03eac97 took 1175 s on
-8 cores; since then the glint, mirror-step and switched first-line runs and the model's DAC-step
-fault were added. In that run the trim row was the largest part: the code is searched on the
-model and confirmed on transistors, and its 60 sample runs took 244 gain measurements on the extracted column
-(2.75, 4.65 and 4.8 a sample at tt, ss_cold and ff_hot), against 327 when the code was searched on
-transistors (the CI run of e96eacd). The sum of the sample runs' times fell from 9015 s to 4469 s,
-though the earlier run shared the machine with another bench.
+The CI run of 913aaa6 on a clean clone took 1648 s of wall time on 8 cores with nothing else
+running, within the 30 minutes that CI must keep: 1413 s for the rows of the column's
+configuration and 222 s for its planted faults, while the block configurations and the crossings
+ran beside the column's. Three changes brought it there from 1955 s (CI run of 1c103b5) and 1865 s
+(CI run of 83914eb): the trim's mismatch-free reference runs are made once a corner and shared by
+its samples; the configurations run side by side in `make signoff`; and the memory block bench,
+the model's memory runs and the DAC bench step at most 100 ns, 100 ns and 20 ns, which left their
+figures within 0.002% of full scale, five digits and 1 nV of the finer steps. The trim row is still
+the largest part: its 60 samples took 137 gain transients on the extracted column, about 41 s each.
 
 ## Using it
 

@@ -253,11 +253,11 @@ same run:
 
 The sign-off's extraction counts each MIM's plate capacitance twice (84 aF/um2, beside the kit's
 MIM device), so Cc extracts about 4.4% high and the memory's storage capacitors 4 to 5% high. The
-MIM plate capacitance note, made by ``make mim-plates`` from the runs of commit 11eea47, reruns the
+MIM plate capacitance note, made by ``make mim-plates`` from the runs of commit 851efb0, reruns the
 loop, settling and memory rows with that term taken out of the extracted netlists: every row
 holds, the phase margin 0.4 to 0.7 deg lower (75.5 deg at ff_hot), settling 12 to 30 ns faster,
-the memory error at most 0.0035% of full scale higher, and the memory's cascode margins and early
-read within 0.05 mV and 0.00005% of full scale of the extracted figures. The item stands in ``signoff/pending``.
+the memory error at most 0.011% of full scale higher, the memory's cascode margins within 0.1 mV
+and its early read within 0.0003% of full scale of the extracted figures. The item stands in ``signoff/pending``.
 
 Operating points on the schematic (``signoff/schematic.toml``, same run):
 
@@ -291,7 +291,8 @@ Operating points on the schematic (``signoff/schematic.toml``, same run):
      - 1.01
 
 The crossings of the specification's ranges (ss -20 C 1.71 V with passives low, ff 85 C 1.71 V,
-fs 85 C 1.71 V, sf -20 C 1.71 V, fs -20 C 1.71 V, ff 85 C 1.89 V with passives high) are run on the
+fs 85 C 1.71 V, ss 85 C 1.71 V, sf -20 C 1.71 V, fs -20 C 1.71 V, ff 85 C 1.89 V with passives
+high) are run on the
 schematic: their rows in CI (the last table above) and each block's shortest bench in the
 Crossings note (``make crossings``). Every case there is met.
 
@@ -659,7 +660,8 @@ DAC's settling.
 Plots
 -----
 
-Made by ``doc/plots.py`` (``make plots``) from runs at tt on the extracted core, commit 0797fa8.
+Made by ``doc/plots.py`` (``make plots``) from runs at tt on the extracted core, commit 851efb0
+(its working tree held edits to documents only, so the plots say 851efb0-dirty).
 
 .. image:: transfer.png
 .. image:: loop.png

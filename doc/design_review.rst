@@ -321,8 +321,8 @@ otherwise.
        the memory's long nfets are now W 0.6 to 1 at L 8 to 12; the case is a crossing
        (``ss_hot_lowv``) in ``signoff/crossings.toml`` and ``make crossings``
      - bench ``cds_memory`` at ``ss_hot_lowv`` (row ``crossing_memory_error``)
-     - runs through: memory error 0.63% of full scale at ss 85 C 1.71 V, the most of the crossings
-       (``make crossings`` at 52eb7ba, schematic)
+     - runs through: memory error 0.64% of full scale at ss 85 C 1.71 V, 0.70% at fs 85 C 1.71 V,
+       the most of the crossings (``make crossings`` at 851efb0, schematic)
    * - D27
      - The trimmed-gain spread check passed with a corner missing or with equal samples
      - serious
@@ -358,7 +358,8 @@ otherwise.
      - bench ``cds_memory``, which prints each cascode's Vds - Vdsat at the ends of shs, shr and rd
        (rows ``review_cascode_margin``, ``crossing_cascode_margin``)
      - at least 0.137, 0.120 and 0.159 V at tt, ss_cold and ff_hot (extracted core, CI run of
-       913aaa6); ``mirror_startup`` 0.72, 0.77 and 0.89 us, ``review_lag`` at most 0.041%
+       913aaa6) and 0.118 V over the crossings, at fs_cold (``make crossings`` at 851efb0,
+       schematic); ``mirror_startup`` 0.72, 0.77 and 0.89 us, ``review_lag`` at most 0.041%
    * - D31
      - iout is late at the start of rd (-2.9% of full scale at rd + 50 ns, x2), because the read
        cascode's gate is switched onto vcn
@@ -367,16 +368,16 @@ otherwise.
        to cds or iout; the datasheet gives iout valid from 6.2 us, 0.2 us into rd
      - bench ``cds_memory`` (row ``review_read_valid``)
      - iout at rd + 0.2 us within 0.029, 0.025 and 0.032% of full scale of its window average at
-       tt, ss_cold and ff_hot (extracted core, CI run of 913aaa6); at rd + 50 ns it was still 0.5 to
-       4.9% off over the crossings (``make crossings`` at 52eb7ba), so the ADC must not sample before
-       6.2 us
+       tt, ss_cold and ff_hot (extracted core, CI run of 913aaa6) and 0.002% over the crossings; at
+       rd + 50 ns it is still 0.5 to 4.9% off there (``make crossings`` at 851efb0, schematic), so the
+       ADC must not sample before 6.2 us
    * - D32
      - Read noise of 730 uV rms at ss 85 C 1.71 V, above the design's own 720 uV target
      - minor
      - the case is a crossing (``ss_hot_lowv``) with the read-noise row
      - row ``crossing_read_noise``; ``make crossings``
-     - 734 uV rms at ss 85 C 1.71 V and 763 uV at fs 85 C 1.71 V, the most of the crossings
-       (``make crossings`` at 52eb7ba, schematic); the 720 uV target is missed at both, the 800 uV
+     - 731 uV rms at ss 85 C 1.71 V and 762 uV at fs 85 C 1.71 V, the most of the crossings
+       (``make crossings`` at 851efb0, schematic); the 720 uV target is missed at both, the 800 uV
        limit met
    * - D33
      - The trim search took the model's mirror coefficients from tt at every corner

@@ -108,12 +108,15 @@ to a copy:
 The CI run of 913aaa6 on a clean clone took 1648 s of wall time on 8 cores with nothing else
 running, within the 30 minutes that CI must keep: 1413 s for the rows of the column's
 configuration and 222 s for its planted faults, while the block configurations and the crossings
-ran beside the column's. Three changes brought it there from 1955 s (CI run of 1c103b5) and 1865 s
-(CI run of 83914eb): the trim's mismatch-free reference runs are made once a corner and shared by
-its samples; the configurations run side by side in `make signoff`; and the memory block bench,
-the model's memory runs and the DAC bench step at most 100 ns, 100 ns and 20 ns, which left their
-figures within 0.002% of full scale, five digits and 1 nV of the finer steps. The trim row is still
-the largest part: its 60 samples took 137 gain transients on the extracted column, about 41 s each.
+ran beside the column's. The CI run of cc978db, the last landing, took 2261 s. Sharing the trim's mismatch-free
+reference runs among the samples of a corner and running the configurations side by side in
+`make signoff` gave 1955 s (CI run of 1c103b5, which also carried the regulated memory); running
+the model's seven memory transients side by side gave 1865 s (CI run of 83914eb); and stepping the
+memory block bench, the model's memory runs and the DAC bench at most 100 ns, 100 ns and 20 ns,
+which left their figures within 0.002% of full scale, five digits and 1 nV of the finer steps, and
+letting a trim sample run its own first transient while another makes the shared one, gave 1648 s.
+The trim row is still the largest part: its 60 samples took 137 gain transients on the extracted
+column, about 41 s each.
 
 ## Using it
 

@@ -60,11 +60,13 @@ xpout poutd poutg pouts 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.5
 
 .control
 * POINTS
-* dark, mid and full at x1, then x2, then the lowest gain at dark
+* dark, mid and full at x1, then x2, then the lowest gain at dark and at full scale
+* The lowest gain's full-scale current keeps the mid points' full-to-dark ratio, because at
+* Vsd 25 mV Mtr is as deep in triode as at 120 mV.
 setplot const
-let gain = vector(7)
-let signal = vector(7)
-let reset = vector(7)
+let gain = vector(8)
+let signal = vector(8)
+let reset = vector(8)
 let gain[0] = 1
 let gain[1] = 1
 let gain[2] = 1
@@ -72,6 +74,7 @@ let gain[3] = 2
 let gain[4] = 2
 let gain[5] = 2
 let gain[6] = 1
+let gain[7] = 1
 let signal[0] = 2.3e-6
 let signal[1] = 4.6e-6
 let signal[2] = 7.1e-6
@@ -79,6 +82,7 @@ let signal[3] = 2.3e-6
 let signal[4] = 4.6e-6
 let signal[5] = 7.1e-6
 let signal[6] = 0.57e-6
+let signal[7] = 1.76e-6
 let reset[0] = 2.3e-6
 let reset[1] = 2.3e-6
 let reset[2] = 2.3e-6
@@ -86,20 +90,21 @@ let reset[3] = 2.3e-6
 let reset[4] = 2.3e-6
 let reset[5] = 2.3e-6
 let reset[6] = 0.57e-6
-let output = vector(7) * 0 - 1
-let input_step = vector(7) * 0
-let pedestal = vector(7) * 0
-let cds_shs = vector(7) * 0
-let cds_shr = vector(7) * 0
-let memory_shs = vector(7) * 0
-let sig_margin = vector(7) * 0
-let out_margin = vector(7) * 0
-let read_50ns = vector(7) * 0
-let read_200ns = vector(7) * 0
+let reset[7] = 0.57e-6
+let output = vector(8) * 0 - 1
+let input_step = vector(8) * 0
+let pedestal = vector(8) * 0
+let cds_shs = vector(8) * 0
+let cds_shr = vector(8) * 0
+let memory_shs = vector(8) * 0
+let sig_margin = vector(8) * 0
+let out_margin = vector(8) * 0
+let read_50ns = vector(8) * 0
+let read_200ns = vector(8) * 0
 let point = 0
 
 * RUNS
-while point < 7
+while point < 8
   let ksel_value = const.gain[point] - 1
   let isig_value = const.signal[point]
   let irst_value = const.reset[point]
@@ -186,6 +191,7 @@ if vecmin(output) < 0
 end
 let full_x1 = input_step[2]
 let full_x2 = 2 * input_step[5]
+let full_low = input_step[7]
 let err_x1_mid_pct = 100 * ((output[1] - output[0]) - (input_step[1] - input_step[0])) / full_x1
 let err_x1_full_pct = 100 * ((output[2] - output[0]) - (input_step[2] - input_step[0])) / full_x1
 let err_x2_mid_pct = 100 * ((output[4] - output[3]) - 2 * (input_step[4] - input_step[3])) / full_x2
@@ -222,14 +228,15 @@ let cascode_margins[1] = out_cascode_margin_v
 let cascode_margin_v = vecmin(cascode_margins)
 
 * iout 50 ns and 0.2 us into rd against its average from 0.3 us, in % of that gain's full scale
-let scale = vector(7)
+let scale = vector(8)
 let scale[0] = full_x1
 let scale[1] = full_x1
 let scale[2] = full_x1
 let scale[3] = full_x2
 let scale[4] = full_x2
 let scale[5] = full_x2
-let scale[6] = full_x1
+let scale[6] = full_low
+let scale[7] = full_low
 let read_50ns_pct = vecmax(abs(100 * read_50ns / scale))
 let read_200ns_pct = vecmax(abs(100 * read_200ns / scale))
 
@@ -242,7 +249,8 @@ print cds_shs_x1_dark cds_shs_x1_full cds_shs_x2_dark cds_shs_x2_full cds_shs_lo
 print cds_shr_x1_dark cds_shr_x1_full cds_shr_x2_dark cds_shr_x2_full cds_shr_low_dark
 print signal_memory_low_dark_ua
 print cascode_margin_v sig_cascode_margin_v out_cascode_margin_v
-print read_50ns_pct read_200ns_pct
+let full_low_ua = 1e6 * full_low
+print read_50ns_pct read_200ns_pct full_low_ua
 .endc
 
 .end

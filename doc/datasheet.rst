@@ -156,7 +156,7 @@ Line timing
      - the output memory tracks I0 + k(Isig - Irst)
    * - rd
      - 6.0 to 7.5 us
-     - the output memory sinks its current from iout, valid from 6.2 us
+     - the output memory sinks its current from iout, read by the benches from 6.3 us
    * - shutter rst
      - 7.6 to 7.95 us
      - starts the integration (120.55 us), which ends when shs falls in the next line
@@ -164,11 +164,12 @@ Line timing
 trim and gsel must be stable from 1 us before en rises to 100 ns after it (the flow's input
 constraints); a change inside a line takes effect at the next line. en must fall in every line,
 because the amplifier's bias lines are sampled again only in shs, and they droop by about 32 mV/ms
-at 85 C while en is held high. The ADC may sample iout from 6.2 us, 0.2 us into rd: the output
-cascode's gate stays biased through rd and only its drain is switched to iout, so iout is within
-0.1% of full scale of its average over 6.3 to 7.4 us by then (row ``review_read_valid``, bench
-``cds_memory``, at the three corners and at ss 85 C 1.71 V). The benches average iout over 6.3 to
-7.4 us.
+at 85 C while en is held high. The ADC must sample iout from 6.3 us, 0.3 us into
+rd, as the benches do (they average iout over 6.3 to 7.4 us). The output cascode's gate stays
+biased through rd and only its drain is switched to iout, so at mid and highest gain iout is within
+0.03% of full scale of that average by 6.2 us. At the lowest gain, dark, it is still 0.10 to 0.13%
+of that setting's full scale off at 6.2 us (row ``review_read_valid``, missed and listed in
+``signoff/pending``).
 
 Gain settings and trim
 ----------------------

@@ -365,12 +365,13 @@ otherwise.
        cascode's gate is switched onto vcn
      - serious
      - one output cascode serves shr and rd with its gate always biased, and its drain is switched
-       to cds or iout; the datasheet gives iout valid from 6.2 us, 0.2 us into rd
-     - bench ``cds_memory`` (row ``review_read_valid``)
-     - iout at rd + 0.2 us within 0.029, 0.025 and 0.032% of full scale of its window average at
-       tt, ss_cold and ff_hot (extracted core, CI run of 913aaa6) and 0.002% over the crossings; at
-       rd + 50 ns it is still 0.5 to 4.9% off there (``make crossings`` at 851efb0, schematic), so the
-       ADC must not sample before 6.2 us
+       to cds or iout; the ADC samples iout from 6.3 us, as the benches do
+     - bench ``cds_memory`` (row ``review_read_valid``), each setting against its own full scale
+     - open: at mid and highest gain iout at rd + 0.2 us is within 0.03% of full scale (CI run of
+       913aaa6), but at the lowest gain, dark, it is 0.115, 0.100 and 0.129% of that setting's full
+       scale off at tt, ss_cold and ff_hot (extracted core, bench ``cds_memory`` with the lowest
+       gain's full-scale point); the row stands in ``signoff/pending``. Until then the bench divided
+       that error by the x1 full scale and read 0.025 to 0.032%
    * - D32
      - Read noise of 730 uV rms at ss 85 C 1.71 V, above the design's own 720 uV target
      - minor

@@ -77,7 +77,7 @@ a mixed run "schematic").
 | Mirror start-up after power-down | at most 1 us | 0.716 | 0.772 | 0.887 | startup |
 | Model's CDS signal against the column's, mid-scale, mid gain | at most 3% | 0.442% | 0.115% | 0.450% | model |
 | Memory cascodes inside saturation (project row) | at least 0.1 V | 0.137 | 0.120 | 0.159 | cds_memory |
-| iout at rd + 0.2 us against its window (project row) | at most 0.1% FS | 0.029 | 0.025 | 0.032 | cds_memory |
+| iout at rd + 0.2 us against its window, lowest gain (project row, missed) | at most 0.1% FS | 0.115 | 0.100 | 0.129 | cds_memory, corrected bench, outside CI |
 | Glint lines (3x, 10x full scale) over the full-scale output | at least 1 | see datasheet | | | glint |
 | Logic bench failures, reset test unknown outputs (Icarus) | 0 | 0, 0 | | | logic |
 | Setup and hold slack, worst of slow and fast, 5% derate | at least 0 ns | 96.9, 0.497 | | | flow |
@@ -86,6 +86,10 @@ a mixed run "schematic").
 Every configuration in `signoff/` ended SIGNOFF PASS in that run. The stretch goal of 400 uV rms
 read noise at tt is missed (604 uV) and is printed; the second column that shares the DAC string is
 not built. Both stand in `signoff/pending`. Average power is within 1.1% of its limit.
+
+The early-read row was then found to divide the lowest gain's error by the x1 full scale. With the
+lowest gain's own full scale it is missed there (0.100 to 0.129%), and it stands in
+`signoff/pending`; the figures in its row above are from that corrected bench, not from the CI run.
 
 `signoff run signoff/eupax.toml --release` was last run on the clone of 77c288a, after its CI, and
 ended `SIGNOFF PASS eupax` (1003 s, release bars on, nothing of signoff's open); it was not rerun

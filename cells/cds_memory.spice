@@ -79,14 +79,18 @@ xvcnoff vcn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * The long nfets keep out of the kit's bin for W 0.42 to 0.55 and L 8 to 20, whose output
 * conductance turns negative at ss. The W 0.42 L 20 sink that stood here had no operating point
 * of its own at ss and stopped every transient at ss 85 C 1.71 V.
+* diode for ib_ped's 1 uA
 xbiasn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.6 uA into vcp
 xbiassink vcp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xbiasp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvcpoff vcp en_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * 0.4 uA for the output amplifier, on a reference of its own because vcp takes a 60 mV kick
 * when the pedestal switch opens and needs 0.5 us to recover.
+* 0.4 uA, at L 12 for the ratio
 xbiasqsink vcq vcn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* diode of vcq, which xoutampsrc copies 1:1
 xbiasq vcq vcq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvcqoff vcq en_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -183,8 +187,9 @@ xoutstore2 outdrain outgate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 ad=0.2
 * One cascode serves shr and rd, so the storage drain sits at one voltage in sample and read, and
 * its gate is never switched. xoutamp holds outdrain at its own Vgs, about 0.17 V under the
 * storage gate at dark, which keeps the cascode 0.11 V or more inside saturation at the end of shr.
-* The drain goes to cds in shr and to iout in rd, through switches, and iout is within 0.1% of
-* full scale of its final value 0.11 us into rd (ff_hot, extracted).
+* The drain goes to cds in shr and to iout in rd, through switches. Between them it is open for
+* 0.1 us and the storage device pulls outdrain to about 0.08 V, so at dark iout is still about
+* 1.3 nA off its window average 0.2 us into rd.
 * W 20 L 1: Vdsat 0.04 to 0.09 V over 1.2 to 10.7 uA
 xoutcasc outcd outcasgate outdrain vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * lvt at W/L 60 and 0.4 uA, in weak inversion

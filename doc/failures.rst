@@ -309,3 +309,9 @@ Repairs of the drawn column
     the three device changes back out of that extracted netlist left the figure where it was,
     which put the cause in the wiring. Fix: the park device shares the diffusion of the
     amplifier's sink in the analog row (0.025 to 0.032%).
+- The memory bench's early-read figure divided the lowest gain's error by the x1 full scale at
+  Vsd 120 mV, four times that setting's own, and so read 0.025 to 0.032% where the lowest gain is
+  0.100 to 0.129% of its own full scale off (extracted core, at dark, iout at rd + 0.2 us). Fix: the
+  bench runs a full-scale point at the lowest gain and scales each setting by its own. The row is
+  missed there and stands in ``signoff/pending``; the cause of the slow part of the settling is not
+  found.

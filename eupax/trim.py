@@ -283,7 +283,7 @@ def trim(column, relative_model, corner):
         "sample_gain_ua_per_v": held * 1e6,
         "reference_gain_ua_per_v": corner_reference * 1e6,
         "transistor_runs": column.runs,
-        "shared_reference_runs": getattr(column, "shared_runs", 0),
+        "shared_reference_runs": column.shared_runs,
         "confirmations": len(found) - 1,
         "model_runs": relative_gain.runs,
     }

@@ -90,6 +90,7 @@ def test_out_of_reach_fails():
 class FakeColumn:
     def __init__(self, error, busy=False):
         self.runs = 0
+        self.shared_runs = 0
         self.levels = [(0.55, 0.65), (0.25, 0.65)]
         self.error = error
         self.is_busy = busy

@@ -90,6 +90,8 @@ not built. Both stand in `signoff/pending`. Average power is within 1.1% of its 
 The early-read row was then found to divide the lowest gain's error by the x1 full scale. With the
 lowest gain's own full scale it is missed there (0.100 to 0.129%), and it stands in
 `signoff/pending`; the figures in its row above are from that corrected bench, not from the CI run.
+The CI run of 33aca95, with the corrected bench, passed (exit 0) in 1763 s: `signoff/eupax.toml`
+ended SIGNOFF OPEN on that one pending row, and every other configuration SIGNOFF PASS.
 
 `signoff run signoff/eupax.toml --release` was last run on the clone of 77c288a, after its CI, and
 ended `SIGNOFF PASS eupax` (1003 s, release bars on, nothing of signoff's open); it was not rerun

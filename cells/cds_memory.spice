@@ -188,8 +188,8 @@ xoutstore2 outdrain outgate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=4 ad=0.2
 * its gate is never switched. xoutamp holds outdrain at its own Vgs, about 0.17 V under the
 * storage gate at dark, which keeps the cascode 0.11 V or more inside saturation at the end of shr.
 * The drain goes to cds in shr and to iout in rd, through switches. Between them it is open for
-* 0.1 us and the storage device pulls outdrain to about 0.08 V, so at dark iout is still about
-* 1.3 nA off its window average 0.2 us into rd.
+* 0.1 us and the storage device pulls outdrain under 0.1 V; the loop has it back within 0.1 us of
+* rd, and iout is 0.04 nA off its window average 0.2 us into rd (tt, lowest gain, dark).
 * W 20 L 1: Vdsat 0.04 to 0.09 V over 1.2 to 10.7 uA
 xoutcasc outcd outcasgate outdrain vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * lvt at W/L 60 and 0.4 uA, in weak inversion

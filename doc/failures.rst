@@ -312,6 +312,20 @@ Repairs of the drawn column
 - The memory bench's early-read figure divided the lowest gain's error by the x1 full scale at
   Vsd 120 mV, four times that setting's own, and so read 0.025 to 0.032% where the lowest gain is
   0.100 to 0.129% of its own full scale off (extracted core, at dark, iout at rd + 0.2 us). Fix: the
-  bench runs a full-scale point at the lowest gain and scales each setting by its own. The row is
-  missed there and stands in ``signoff/pending``; the cause of the slow part of the settling is not
-  found.
+  bench runs a full-scale point at the lowest gain and scales each setting by its own. The row was
+  then missed there and stood in ``signoff/pending`` (first recorded attempt).
+- Second attempt on that row, at tt, lowest gain, dark: the bench's deck at that one point, run by
+  hand on the extracted memory of 829a8a5 and on the memory's schematic, then bench
+  ``cds_memory`` by ``signoff sim`` on the redraw. The extracted memory put iout 1.35 nA above its
+  window average at rd + 0.2 us, falling by 1.6 nA through rd, while the schematic put it 0.04 nA
+  off with no drift: the cause was in the wiring,
+  not in the cascode's recovery from the open 0.1 us before rd. In rd, cds drifts down into its
+  park (0.50 to 0.45 V at dark, where the park diode takes almost no current), and the park node
+  follows it. Their spines and tracks ran beside those of outcd and iout: 6.8 fF parknode to
+  outcd, 2.1 fF parknode to iout, 2.0 fF cds to iout and 0.9 fF cds to outcd, about 12 fF, which
+  carried C dV/dt into iout. Fix: the layout orders the analog spines and tracks from the nets
+  that move with cds in rd, through the signal memory's, to the output's, with two quiet
+  references (vcn, vcq) between the output's and the held gates' tracks. parknode no longer
+  couples above 0.5 fF to either, and cds to iout fell to 0.6 fF. The row reads 0.030, 0.027
+  and 0.030% at tt, ss_cold and ff_hot (extracted core), and the memory's error is unchanged
+  (0.542, 0.672 and 0.599%).

@@ -1288,13 +1288,14 @@ def row_extent(row):
 
 # TRACKS
 
-def pack_tracks(intervals, quiet=(), lowest=(), held=()):
+def pack_tracks(intervals, quiet=(), lowest=(), held=(), order=()):
     """Left-edge packing of (x0, x1, net) on tracks; returns net -> track index.
 
     Lowest nets take the bottom tracks, so their stubs stay short beside the held gates' ones.
-    Quiet nets go above the others on tracks of their own, with an empty track below each, and
-    held nets last with three below each.
+    Quiet nets go above the others on tracks of their own, with an empty track below each, in the
+    given order (others after it, left to right), and held nets last with three below each.
     """
+    rank = {net: index for index, net in enumerate(order)}
     track_of = {}
     base = 0
     for x0, x1, net in sorted(i for i in intervals if i[2] in lowest):
@@ -1312,7 +1313,7 @@ def pack_tracks(intervals, quiet=(), lowest=(), held=()):
             ends.append(x1)
     count = base + len(ends)
     for x0, x1, net in sorted((i for i in intervals if i[2] in quiet or i[2] in held),
-                              key=lambda i: (i[2] in held, i)):
+                              key=lambda i: (i[2] in held, rank.get(i[2], len(rank)), i)):
         gap = 3 if net in held else 1
         track_of[net] = count + gap
         count += gap + 1
@@ -1451,8 +1452,13 @@ def memory_rows():
 
 PORTS = ["vdd", "vss", "en", "shs", "shr", "rd", "gsel", "ib_ped", "cds", "iout"]
 PROBED = ["siggate", "siggateb", "outgate", "outgateb"]
-ANALOG = {"cds", "iout", "ib_ped", "peddrain", "sigdrain", "outdrain", "parknode",
-          "vcn", "vcp", "vcq", "sigcasgate", "outcasgate", "outcd", "repd", "repsrc"}
+# Analog nets in the order of their spines and tracks: those that move with cds while iout is
+# read (cds, the park and the pedestal) at one end, then the signal memory's, then the output's,
+# and last two quiet references, which keep the output's nets off the held gates' tracks.
+# Side by side, parknode and cds coupled 12 fF onto outcd and iout, and cds's drift into the
+# park in rd left iout 0.11% of full scale (lowest gain) off its window average 0.2 us into rd.
+ANALOG = ["cds", "parknode", "peddrain", "ib_ped", "vcp", "sigdrain", "sigcasgate", "repsrc", "repd",
+          "outcasgate", "outdrain", "outcd", "iout", "vcn", "vcq"]
 CAP_SIDE = {"siggate": "left", "outgate": "left", "siggateb": "right", "outgateb": "right"}
 
 
@@ -1506,7 +1512,8 @@ def draw_cds_memory():
     shield_x = {}  # a supply spine between a side's two held gates
     for side, sign, inner, plate_edge in (("left", -1, vss_spine[0], columns[0]),
                                           ("right", 1, vdd_spine[1], columns[3] + MIM)):
-        nets = sorted((net for net in free if side_of[net] == side), key=lambda n: (n not in ANALOG, n))
+        nets = sorted((net for net in free if side_of[net] == side),
+                      key=lambda n: (n not in ANALOG, ANALOG.index(n) if n in ANALOG else 0, n))
         x = inner + sign * 0.5
         for i, net in enumerate(nets):
             if i:
@@ -1531,7 +1538,8 @@ def draw_cds_memory():
             if net in spine_x:
                 low, high = min(low, spine_x[net]), max(high, spine_x[net])
             intervals.append((snap(low - 0.16), snap(high + 0.16), net))
-        track_of, count = pack_tracks(intervals, quiet=ANALOG - {"cds"}, lowest={"cds"}, held=CAP_SIDE)
+        track_of, count = pack_tracks(intervals, quiet=set(ANALOG) - {"cds"}, lowest={"cds"}, held=CAP_SIDE,
+                                      order=ANALOG)
         tracks.append((track_of, count, {net: (x0, x1) for x0, x1, net in intervals}))
 
     # heights: rows 0 and 1 under the output capacitors, 2 and 3 under the signal capacitors

@@ -365,13 +365,13 @@ otherwise.
        cascode's gate is switched onto vcn
      - serious
      - one output cascode serves shr and rd with its gate always biased, and its drain is switched
-       to cds or iout; the ADC samples iout from 6.3 us, as the benches do
+       to cds or iout; the memory's layout keeps the park node and cds, which drift in rd, away
+       from outcd and iout (they coupled 12 fF there); iout is valid from 6.2 us
      - bench ``cds_memory`` (row ``review_read_valid``), each setting against its own full scale
-     - open: at mid and highest gain iout at rd + 0.2 us is within 0.03% of full scale (CI run of
-       913aaa6), but at the lowest gain, dark, it is 0.115, 0.100 and 0.129% of that setting's full
-       scale off at tt, ss_cold and ff_hot (extracted core, bench ``cds_memory`` with the lowest
-       gain's full-scale point); the row stands in ``signoff/pending``. Until then the bench divided
-       that error by the x1 full scale and read 0.025 to 0.032%
+     - fixed: iout at rd + 0.2 us within 0.030, 0.027 and 0.030% of full scale of its window
+       average at tt, ss_cold and ff_hot, worst at the lowest gain (extracted core, CI run of
+       06d2035); before the layout fix 0.115, 0.100 and 0.129% there (extracted core, the
+       corrected bench on b518867)
    * - D32
      - Read noise of 730 uV rms at ss 85 C 1.71 V, above the design's own 720 uV target
      - minor

@@ -57,7 +57,7 @@ the blocks stacked as drawn.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the design, its ports and timing, every
 row at every corner, the crossings, power, area, trim, noise and the model's records. The figures
-below are from the CI run of 913aaa6 on a clean clone (`.ci/run`, 1648 s of wall time on 8 free
+below are from the CI run of 06d2035 on a clean clone (`.ci/run`, 1653 s of wall time on 8 free
 cores), at the three corners of the specification (tt 1.8 V 27 C;
 ss 1.71 V -20 C, res and cap high; ff 1.89 V 85 C, res and cap low). In `signoff/eupax.toml` the pixel, amplifier, mirror and
 memory are simulated as extracted from their layout and the DAC as schematic (signoff labels such
@@ -65,19 +65,19 @@ a mixed run "schematic").
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Function, worst line's transfer error | at most 5% | 0.603% | 0.671% | 0.605% | column |
-| Gain ratio, highest to lowest | at least 8 | 9.51 | 9.49 | 9.46 | gain |
-| Nonlinearity at mid gain | at most 2.5% FS | 0.768% | 0.660% | 0.435% | linearity |
-| Gain after trim, worst of 20 samples | at most 2% | 0.650% | 0.619% | 0.768% | trim |
-| Same, worst sample from its corner's mean | at most 2% | 0.668% | 0.652% | 0.790% | trim (spread) |
+| Function, worst line's transfer error | at most 5% | 0.563% | 0.641% | 0.619% | column |
+| Gain ratio, highest to lowest | at least 8 | 9.49 | 9.48 | 9.45 | gain |
+| Nonlinearity at mid gain | at most 2.5% FS | 0.733% | 0.624% | 0.433% | linearity |
+| Gain after trim, worst of 20 samples | at most 2% | 0.649% | 0.618% | 0.767% | trim |
+| Same, worst sample from its corner's mean | at most 2% | 0.666% | 0.652% | 0.789% | trim (spread) |
 | Read noise at pd, highest gain (.noise estimate) | at most 800 uV rms | 604 | 542 | 727 | noise |
 | Vsd loop phase margin | at least 55 deg | 87.6 | 92.5 | 76.2 | loop |
 | Vsd within 1% after enable | at most 1.5 us | 0.742 | 1.05 | 0.746 | settle |
 | Average power | at most 5 uW | 4.94 | | | power |
-| Mirror start-up after power-down | at most 1 us | 0.716 | 0.772 | 0.887 | startup |
-| Model's CDS signal against the column's, mid-scale, mid gain | at most 3% | 0.442% | 0.115% | 0.450% | model |
+| Mirror start-up after power-down | at most 1 us | 0.719 | 0.771 | 0.894 | startup |
+| Model's CDS signal against the column's, mid-scale, mid gain | at most 3% | 0.329% | 0.225% | 0.448% | model |
 | Memory cascodes inside saturation (project row) | at least 0.1 V | 0.137 | 0.120 | 0.159 | cds_memory |
-| iout at rd + 0.2 us against its window, lowest gain (project row, missed) | at most 0.1% FS | 0.115 | 0.100 | 0.129 | cds_memory, corrected bench, outside CI |
+| iout at rd + 0.2 us against its window, worst setting (project row) | at most 0.1% FS | 0.0296 | 0.0268 | 0.0297 | cds_memory |
 | Glint lines (3x, 10x full scale) over the full-scale output | at least 1 | see datasheet | | | glint |
 | Logic bench failures, reset test unknown outputs (Icarus) | 0 | 0, 0 | | | logic |
 | Setup and hold slack, worst of slow and fast, 5% derate | at least 0 ns | 96.9, 0.497 | | | flow |
@@ -87,15 +87,14 @@ Every configuration in `signoff/` ended SIGNOFF PASS in that run. The stretch go
 read noise at tt is missed (604 uV) and is printed; the second column that shares the DAC string is
 not built. Both stand in `signoff/pending`. Average power is within 1.1% of its limit.
 
-The early-read row was then found to divide the lowest gain's error by the x1 full scale. With the
-lowest gain's own full scale it is missed there (0.100 to 0.129%), and it stands in
-`signoff/pending`; the figures in its row above are from that corrected bench, not from the CI run.
-The CI run of 33aca95, with the corrected bench, passed (exit 0) in 1763 s: `signoff/eupax.toml`
-ended SIGNOFF OPEN on that one pending row, and every other configuration SIGNOFF PASS.
+The early-read row, once the bench scaled each setting by its own full scale, was missed at the
+lowest gain (0.100 to 0.129%). The cause was the memory's wiring: cds and the park node, which
+drift in rd, ran beside outcd and iout. With the layout's analog tracks reordered it is met at
+every setting (0.027 to 0.030%), and the pending list no longer holds it.
 
 `signoff run signoff/eupax.toml --release` was last run on the clone of 77c288a, after its CI, and
-ended `SIGNOFF PASS eupax` (1003 s, release bars on, nothing of signoff's open); it was not rerun
-on 913aaa6. No release is cut even so, because the project's own pending list still holds a part
+ended `SIGNOFF PASS eupax` (1003 s, release bars on, nothing of signoff's open); it has not been
+rerun since. No release is cut even so, because the project's own pending list still holds a part
 of the specification, the second column.
 
 Five planted faults are caught in CI, each a patch in `tests/cases/faults/` that signoff applies
@@ -111,9 +110,9 @@ to a copy:
 
 ## Run time
 
-The CI run of 913aaa6 on a clean clone took 1648 s of wall time on 8 cores with nothing else
-running, within the 30 minutes that CI must keep: 1413 s for the rows of the column's
-configuration and 222 s for its planted faults, while the block configurations and the crossings
+The CI run of 06d2035 on a clean clone took 1653 s of wall time on 8 cores with nothing else
+running, within the 30 minutes that CI must keep: 1408 s for the rows of the column's
+configuration and 235 s for its planted faults, while the block configurations and the crossings
 ran beside the column's. The CI run of cc978db, the last landing, took 2261 s. Sharing the trim's mismatch-free
 reference runs among the samples of a corner and running the configurations side by side in
 `make signoff` gave 1955 s (CI run of 1c103b5, which also carried the regulated memory); running

@@ -254,11 +254,11 @@ same run:
 
 The sign-off's extraction counts each MIM's plate capacitance twice (84 aF/um2, beside the kit's
 MIM device), so Cc extracts about 4.4% high and the memory's storage capacitors 4 to 5% high. The
-MIM plate capacitance note, made by ``make mim-plates`` from the runs of commit 851efb0, reruns the
+MIM plate capacitance note, made by ``make mim-plates`` from the runs of commit de9673b, reruns the
 loop, settling and memory rows with that term taken out of the extracted netlists: every row
 holds, the phase margin 0.4 to 0.7 deg lower (75.5 deg at ff_hot), settling 12 to 30 ns faster,
 the memory error at most 0.011% of full scale higher, the memory's cascode margins within 0.1 mV
-and its early read within 0.0003% of full scale of the extracted figures. The item stands in ``signoff/pending``.
+and its early read within 0.0007% of full scale of the extracted figures. The item stands in ``signoff/pending``.
 
 Operating points on the schematic (``signoff/schematic.toml``, same run):
 

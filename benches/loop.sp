@@ -2,6 +2,7 @@
 
 .include common/supplies.inc
 .include common/sources.inc
+.include ../cells/trim_dac.spice
 
 * OPERATING POINT
 * vref1 comes from supplies.inc; x2 goes with the 120 mV setting

@@ -3,6 +3,7 @@
 .include common/line.inc
 .include common/supplies.inc
 .include common/sources.inc
+.include ../cells/trim_dac.spice
 
 * SETTING
 * Lowest gain (Vsd 25 mV, x1) and code 0, so Vsd is 9 mV and Msel carries little more than the

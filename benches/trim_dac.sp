@@ -6,6 +6,7 @@
 * The logic wrapper is read here rather than listed as a cell, because $ROOT in its d_cosim
 * model is filled in only in the deck and the files that it includes.
 .include ../cells/trim_logic_cosim.spice
+.include ../cells/trim_dac.spice
 
 * DEVICES UNDER TEST
 vdac vdd vdd_dac 0

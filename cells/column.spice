@@ -1,6 +1,7 @@
 * Eupax column: the leaf blocks wired, with the trim logic, and estimated wire loads
 
 .include trim_logic_cosim.spice
+.include trim_dac.spice
 
 * COLUMN WITH ITS LOGIC
 

@@ -49,10 +49,15 @@ Blocks
        iout
      - 115.8 x 102.1 um
      - 11820
-   * - trim_dac
-     - 32-segment ``res_high_po`` string centred on vref1, active-low pfet taps
+   * - trim_string
+     - 32-segment ``res_high_po`` string centred on vref1, with its current source and sink, shared
+       by the columns it trims
      - schematic
-     - not drawn
+     - not drawn (184 of device W x L)
+   * - trim_taps
+     - a column's 32 active-low pfet tap switches onto its vref1t
+     - schematic
+     - not drawn (9.6 of gate)
    * - trim_logic
      - trim and gsel registered on en's rising edge, asynchronous reset to code 16 and x1, tap
        decoder

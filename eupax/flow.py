@@ -29,19 +29,19 @@ def paths(work):
 
 
 def tap_load_ff(netlist):
-    """Load on the logic's busiest tap pin: the gates of trim_dac that it drives, and the wire."""
+    """Load on the logic's busiest tap pin: the gates of trim_taps that it drives, and the wire."""
     path = Path(netlist)
     if not path.exists():
         raise figures.MissingFigure(f"{path} is missing")
     text = re.sub(r"[ \t]\$.*", "", path.read_text().lower())
     text = re.sub(r"\n\+", " ", text)
-    found = re.search(r"(?ms)^\.subckt\s+trim_dac\s+([^\n]*)\n(.*?)^\.ends", text)
+    found = re.search(r"(?ms)^\.subckt\s+trim_taps\s+([^\n]*)\n(.*?)^\.ends", text)
     if not found:
-        raise figures.MissingFigure(f"{path} has no subcircuit trim_dac")
+        raise figures.MissingFigure(f"{path} has no subcircuit trim_taps")
     ports = found[1].split()
     taps = [f"tap_n{index}" for index in range(TAPS)]
     if missing := [tap for tap in taps if tap not in ports]:
-        raise ValueError(f"trim_dac in {path} has no port {', '.join(missing)}")
+        raise ValueError(f"trim_taps in {path} has no port {', '.join(missing)}")
 
     area = dict.fromkeys(taps, 0.0)
     for line in found[2].split("\n"):
@@ -63,7 +63,7 @@ def tap_load_ff(netlist):
         area[nodes[1]] += gate
 
     if idle := [tap for tap in taps if area[tap] == 0]:
-        raise ValueError(f"{', '.join(idle)} of trim_dac in {path} drive no gate")
+        raise ValueError(f"{', '.join(idle)} of trim_taps in {path} drive no gate")
     return max(area.values()) * GATE_FF_PER_UM2 + WIRE_FF
 
 

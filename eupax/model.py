@@ -158,6 +158,7 @@ def dac_deck():
         for code in TAPS)
     return f"""
 * DAC taps one by one, en high
+.include "{ROOT}/cells/trim_dac.spice"
 vsup vdd 0 {{vdd}}
 vref1s vref1_s 0 {MID_VREF1}
 rref1 vref1_s vref1 1k

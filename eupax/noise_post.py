@@ -28,7 +28,9 @@ ARTEFACTS = ("rpdhold", "rsighold", "rsigholdb", "routhold", "routholdb", "rhold
 # CONTRIBUTIONS
 # Devices are told apart by the nets they sit on in the run's own netlist (cells.spice), because
 # extraction renames them. The column's instances and the subcircuits they are:
-COLUMN = {"xpix": "pixel", "xamp": "vsd_amp", "xmir": "mirror", "xmem": "cds_memory", "xdac": "trim_dac"}
+COLUMN = {"xpix": "pixel", "xamp": "vsd_amp", "xmir": "mirror", "xmem": "cds_memory"}
+# The DAC (xdac, cells/trim_dac.spice) is one level more: its string and its taps.
+DAC = {"xstring": "trim_string", "xtaps": "trim_taps"}
 
 # the gate nets of the devices that sample their own gates at each point (both halves at x2); their
 # kT/C stands in for their noise there
@@ -138,7 +140,7 @@ def read_cells(path):
         elif current is not None and keyword.startswith("x"):
             nets = [word.lower() for word in words[1:] if "=" not in word]
             current[keyword] = nets[:-1]
-    for subcircuit in COLUMN.values():
+    for subcircuit in (*COLUMN.values(), *DAC.values()):
         if subcircuit not in cells:
             raise ValueError(f"{path} has no subcircuit {subcircuit}")
     return cells
@@ -147,12 +149,16 @@ def read_cells(path):
 def device_nets(path, cells):
     """The nets of the column device that a generator's path names, or None for any other."""
     parts = path.split(".")
-    if len(parts) < 3 or parts[0] != "xcol" or parts[1] not in COLUMN:
+    if len(parts) >= 4 and parts[:2] == ["xcol", "xdac"] and parts[2] in DAC:
+        subcircuit, device = DAC[parts[2]], parts[3]
+    elif len(parts) >= 3 and parts[0] == "xcol" and parts[1] in COLUMN:
+        subcircuit, device = COLUMN[parts[1]], parts[2]
+    else:
         return None
-    devices = cells[COLUMN[parts[1]]]
-    if parts[2] not in devices:
-        raise ValueError(f"no device {parts[2]} in {COLUMN[parts[1]]}")
-    return devices[parts[2]]
+    devices = cells[subcircuit]
+    if device not in devices:
+        raise ValueError(f"no device {device} in {subcircuit}")
+    return devices[device]
 
 
 def group(path, cells):

@@ -90,6 +90,9 @@ def deck(header, netlist, conditions, code, vref1, vref2, vrst):
         f"* trim: gain at code {code}, {conditions}",
         f'.include "{header}"',
         f'.include "{netlist}"',
+        # reltol 1e-3 halves a gain run's time and moved the trim gains of a tt and three ss_cold
+        # samples by at most 0.002% against 1e-4, against a code step of about 1.4%
+        ".option reltol=1e-3",
         f'.include "{ROOT}/cells/column.spice"',
         f'.include "{ROOT}/benches/common/line.inc"',
         f'.include "{ROOT}/benches/common/sources.inc"',
@@ -156,7 +159,7 @@ def reference_key(text, header, netlist):
     header_text = re.sub(r"\A\*[^\n]*\n", "", header_text)
     digest.update(re.sub(r"\bseed=\d+", "", header_text).encode())
     for path in (netlist, ROOT / "cells/column.spice", ROOT / "cells/trim_logic_cosim.spice",
-                 ROOT / "benches/common/line.inc", ROOT / "benches/common/sources.inc"):
+                 ROOT / "cells/trim_dac.spice", ROOT / "benches/common/line.inc", ROOT / "benches/common/sources.inc"):
         digest.update(Path(path).read_bytes())
     return digest.hexdigest()[:24]
 

@@ -17,7 +17,7 @@ def run(work, netlist):
     if not flow_home:
         raise flow.FlowFailed("FLOW_HOME is not set")
     load = flow.tap_load_ff(netlist)
-    print(f"Tap load of {load:.1f} fF from the switches of trim_dac in {netlist}")
+    print(f"Tap load of {load:.1f} fF from the switches of trim_taps in {netlist}")
 
     # Start empty, so that a step that fails never leaves an older run's reports to be read.
     for folder in OUTPUTS:
@@ -42,7 +42,7 @@ def run(work, netlist):
 
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
-    netlist = Path(os.environ.get("SIGNOFF_NETLIST") or ROOT / "cells" / "trim_dac.spice")
+    netlist = Path(os.environ.get("SIGNOFF_NETLIST") or ROOT / "cells" / "trim_taps.spice")
     return figures.report(lambda: run(work, netlist), failures=(flow.FlowFailed, OSError))
 
 

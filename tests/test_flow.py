@@ -33,14 +33,14 @@ def test_paths_follow_the_work_folder(tmp_path):
 
 def test_tap_load_known():
     # tap_n7 carries W 2 and 2 x W 1 at L 0.15, 0.6 um2 of gate, against 0.3 um2 on every other tap
-    assert flow.tap_load_ff(CASES / "trim_dac.spice") == pytest.approx(0.6 * 9.0 + 10.0, rel=1e-12)
+    assert flow.tap_load_ff(CASES / "trim_taps.spice") == pytest.approx(0.6 * 9.0 + 10.0, rel=1e-12)
 
 
 @pytest.mark.parametrize("netlist, message", [
     ("absent.spice", "missing"),
-    ("trim_dac_idle.spice", "tap_n31 of trim_dac"),
-    ("trim_dac_garbled.spice", "xsw3"),
-    ("trim_dac_drain.spice", "xmload"),
+    ("trim_taps_idle.spice", "tap_n31 of trim_taps"),
+    ("trim_taps_garbled.spice", "xsw3"),
+    ("trim_taps_drain.spice", "xmload"),
     ("final.json", "no subcircuit"),
 ])
 def test_tap_load_fails(netlist, message):

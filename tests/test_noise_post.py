@@ -94,8 +94,12 @@ xsigstoreb sigdrain siggateb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=4
 xoutstore outdrain outgate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4
 xoutstoreb outdrain outgateb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4
 .ends cds_memory
-.subckt trim_dac vdd vss en ib_dac vref1 vref1t
-.ends trim_dac
+.subckt trim_string vdd vss en ib_dac vref1 top s1
+xr0 top s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+.ends trim_string
+.subckt trim_taps vdd vref1t tap_n0 t0
+xsw0 vref1t tap_n0 t0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+.ends trim_taps
 """
 
 
@@ -190,6 +194,10 @@ def test_groups_from_the_netlist(tmp_path):
     assert noise_post.group("xcol.xpix.xmtr.msky130_fd_pr__pfet_01v8_lvt", cells) == "mtr"
     assert noise_post.group("xcol.xpix.xmsel.msky130_fd_pr__pfet_01v8_lvt", cells) == "mirror"
     assert noise_post.group("xcol.xmem.xsigstore.msky130_fd_pr__pfet_01v8_lvt", cells) == "memory"
+    assert noise_post.group("xcol.xdac.xstring.xr0.rbody", cells) == "loop"
+    assert noise_post.group("xcol.xdac.xtaps.xsw0.msky130_fd_pr__pfet_01v8", cells) == "loop"
+    with pytest.raises(ValueError):
+        noise_post.group("xcol.xdac.xtaps.xsw9.msky130_fd_pr__pfet_01v8", cells)
     assert noise_post.group("rref10", cells) == "other"
     assert noise_post.group("rref1", cells) == "loop"
     with pytest.raises(ValueError):

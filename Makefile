@@ -4,9 +4,10 @@ SIGNOFF ?= signoff
 CONFIG := signoff/eupax.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := pixel amp_op loop settle startup cds_memory trim_dac column_trim gain linearity noise power trim lag first_line
+BENCHES := pixel amp_op loop settle startup cds_memory trim_dac column_trim gain linearity noise power trim lag first_line \
+  pair_function pair_crosstalk pair_string pair_power
 CROSSINGS := ss_cold_rclow,ff_hot_lowv,fs_hot_lowv,ss_hot_lowv,sf_cold,fs_cold,ff_hot_rchigh
-CROSSING_BENCHES := pixel pixel_op amp_op loop settle startup cds_memory trim_dac lag noise linearity
+CROSSING_BENCHES := pixel pixel_op amp_op loop settle startup cds_memory trim_dac pair_string lag noise linearity
 
 .PHONY: all deps rtl logic layout tables column flow model-records test pytest signoff crossings mim-plates pixel-regular plots clean $(BENCHES)
 
@@ -20,7 +21,11 @@ build/rtl/trim_logic.vvp: rtl/trim_logic.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-rtl: build/rtl/trim_logic.vvp
+build/rtl/trim_logic_pair.vvp: rtl/trim_logic_pair.sv rtl/trim_logic.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s trim_logic_pair -o $@ $^
+
+rtl: build/rtl/trim_logic.vvp build/rtl/trim_logic_pair.vvp
 
 # The self-checking bench around the model and the reset test, outside signoff.
 logic:

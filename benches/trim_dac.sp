@@ -8,6 +8,11 @@
 .include ../cells/trim_logic_cosim.spice
 .include ../cells/trim_dac.spice
 
+* SETTING
+* Highest gain (Vsd 120 mV), where the DAC settles slowest: at ss_cold 0.991 us, against 0.925 us
+* at mid gain.
+.param vref1 = 1.43
+
 * DEVICES UNDER TEST
 vdac vdd vdd_dac 0
 xbias ib_src vdd 0 bench_bias

@@ -1,7 +1,7 @@
 * Eupax column pair: two columns, each with its own trim logic, code, gsel and tap switches, on
 * one DAC string
 
-.include trim_logic_cosim.spice
+.include trim_logic_pair_cosim.spice
 
 * PAIR WITH ITS LOGIC
 
@@ -9,16 +9,19 @@
 + pd_a ib_amp_a ib_ped_a gsel_a trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 iout_a
 + pd_b ib_amp_b ib_ped_b gsel_b trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 iout_b
 
-xloga vdd vss en rst_n gsel_a trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 gsel_q_a
+* one d_cosim instance holds both columns' trim_logic
+xlogic vdd vss en rst_n gsel_a trim_a0 trim_a1 trim_a2 trim_a3 trim_a4
++ gsel_b trim_b0 trim_b1 trim_b2 trim_b3 trim_b4
++ gsel_q_a
 + tap_na0 tap_na1 tap_na2 tap_na3 tap_na4 tap_na5 tap_na6 tap_na7
 + tap_na8 tap_na9 tap_na10 tap_na11 tap_na12 tap_na13 tap_na14 tap_na15
 + tap_na16 tap_na17 tap_na18 tap_na19 tap_na20 tap_na21 tap_na22 tap_na23
-+ tap_na24 tap_na25 tap_na26 tap_na27 tap_na28 tap_na29 tap_na30 tap_na31 trim_logic_cosim
-xlogb vdd vss en rst_n gsel_b trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 gsel_q_b
++ tap_na24 tap_na25 tap_na26 tap_na27 tap_na28 tap_na29 tap_na30 tap_na31
++ gsel_q_b
 + tap_nb0 tap_nb1 tap_nb2 tap_nb3 tap_nb4 tap_nb5 tap_nb6 tap_nb7
 + tap_nb8 tap_nb9 tap_nb10 tap_nb11 tap_nb12 tap_nb13 tap_nb14 tap_nb15
 + tap_nb16 tap_nb17 tap_nb18 tap_nb19 tap_nb20 tap_nb21 tap_nb22 tap_nb23
-+ tap_nb24 tap_nb25 tap_nb26 tap_nb27 tap_nb28 tap_nb29 tap_nb30 tap_nb31 trim_logic_cosim
++ tap_nb24 tap_nb25 tap_nb26 tap_nb27 tap_nb28 tap_nb29 tap_nb30 tap_nb31 trim_logic_pair_cosim
 xcore vdd vss vref2 vref1 vrst ib_dac en rst shs shr rd
 + pd_a ib_amp_a ib_ped_a gsel_q_a iout_a
 + tap_na0 tap_na1 tap_na2 tap_na3 tap_na4 tap_na5 tap_na6 tap_na7

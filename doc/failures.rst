@@ -329,3 +329,27 @@ Repairs of the drawn column
   couples above 0.5 fF to either, and cds to iout fell to 0.6 fF. The row reads 0.030, 0.027
   and 0.030% at tt, ss_cold and ff_hot (extracted core), and the memory's error is unchanged
   (0.542, 0.672 and 0.599%).
+
+Column pair
+-----------
+
+- The pair's first netlist gave each column its own d_cosim instance of the trim logic. The second
+  instance stopped every run ("This VVP simulation has already run and can not be reused"),
+  because an Icarus library holds one simulation a process. Fix: rtl/trim_logic_pair.sv holds one
+  trim_logic for each column, and the pair runs it in one d_cosim instance.
+- Crosstalk through vref2 (bench ``pair_crosstalk``, first recorded attempt, schematic DAC and
+  extracted core): 0.0513, 0.0362 and 0.0581% of full scale at tt, ss_cold and ff_hot against
+  0.05%, always on the line where the other column takes ten times full-scale light. Both pixels
+  draw their current from vref2 through its 10 ohm source. In the glint line the other pixel
+  carries about 2.7 uA more at shs than at shr, so vref2 sits 27 uV lower in shs only, and the
+  victim's Vsd, and so its signal sample, falls by 0.037% while its reset sample does not. A copy
+  with 1 mohm in place of the 10 ohm read 0.0033%, so the string's taps, the supplies and the bias
+  pins add under 0.01%. Not fixed: the ways out are a lower impedance common to the columns' vref2
+  (about 7 ohm for two columns at ff_hot) or a vref1 that follows the local vref2, and both are
+  choices of the system's references.
+- The DAC bench read its settling at mid gain. At highest gain the amplifier's input loads vref1t
+  more and settling takes 0.991 us at ss_cold against 0.925 us. Fix: the bench runs at highest
+  gain, and the pair's string bench does the same.
+- The light source of the benches held its charge through 1 Tohm, so the light fell by 0.0125% a
+  line. Benches that compare lines several lines apart read that as an error (0.0125% of full
+  scale between the second and fourth lines of ``first_line``). Fix: 1e16 ohm.

@@ -77,6 +77,41 @@ def column_trim(log, lines=TRIM_LINES, reference=2, dark=1):
     return found
 
 
+# lines of each column in the pair_function bench: dark, mid-scale, full scale
+PAIR_LINES = {"a": (2, 3, 4), "b": (4, 5, 6)}
+PAIR_COMMON_DARK = 2
+
+
+def pair(log, gains, codes, lines=PAIR_LINES, common_dark=PAIR_COMMON_DARK):
+    """The function figures of each column of a pair, and the worse column's.
+
+    isig and irst are the pair's sum at the shared vref2. Each column's lines fall where the other
+    column holds its light, so the other column's share cancels in the changes from the dark line.
+    The Vsd step between the columns, in the line where both are dark, is judged against 1 mV a
+    code, so that taps crossed between the columns show."""
+    names = [f"{quantity}_{line}" for column in lines for line in lines[column] for quantity in ("isig", "irst")]
+    names += [f"iout_{column}_{line}" for column in lines for line in lines[column]]
+    names += [f"vsd_shs_{column}_{common_dark}" for column in lines]
+    values = figures.read(log, names)
+    found = {}
+    worst_error = None
+    for column, (dark, mid, full) in lines.items():
+        column_lines = [transfer.Line(name, values[f"iout_{column}_{line}"], values[f"isig_{line}"], values[f"irst_{line}"])
+                        for line, name in zip((dark, mid, full), ("dark", "mid", "full"))]
+        errors = transfer.transfer_errors(column_lines, gains[column])
+        error = abs(transfer.worst(errors))
+        found[f"transfer_error_pct_{column}"] = error
+        found[f"transfer_error_mid_pct_{column}"] = errors["mid"]
+        found[f"transfer_error_full_pct_{column}"] = errors["full"]
+        found[f"dark_output_ua_{column}"] = values[f"iout_{column}_{dark}"] * 1e6
+        worst_error = error if worst_error is None else max(worst_error, error)
+    found["transfer_error_pct"] = worst_error
+    first, second = lines
+    step = values[f"vsd_shs_{second}_{common_dark}"] - values[f"vsd_shs_{first}_{common_dark}"]
+    found["vsd_step_error_mv"] = (step - (codes[second] - codes[first]) * TRIM_STEP) * 1e3
+    return found
+
+
 def linearity_figures(log, count):
     names = [f"{quantity}_{index}" for index in range(1, count + 1) for quantity in ("pd_shs", "iout")]
     values = figures.read(log, names)
@@ -87,8 +122,12 @@ def linearity_figures(log, count):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of a bench from its ngspice log")
-    parser.add_argument("bench", choices=["column", "column_trim", "linearity"])
+    parser.add_argument("bench", choices=["column", "column_trim", "linearity", "pair"])
     parser.add_argument("--gain", type=float, default=1.0, help="mirror gain k of the column run")
+    parser.add_argument("--gain-a", type=float, default=1.0, help="mirror gain k of the pair's column a")
+    parser.add_argument("--gain-b", type=float, default=1.0, help="mirror gain k of the pair's column b")
+    parser.add_argument("--code-a", type=int, default=16, help="trim code of the pair's column a")
+    parser.add_argument("--code-b", type=int, default=16, help="trim code of the pair's column b")
     parser.add_argument("--levels", type=int, default=9, help="light levels of the linearity run")
     parser.add_argument("--log", help="ngspice log (default: $SIGNOFF_DIR/run.log)")
     args = parser.parse_args(argv)
@@ -98,6 +137,8 @@ def main(argv=None):
             return column(log, args.gain)
         if args.bench == "column_trim":
             return column_trim(log)
+        if args.bench == "pair":
+            return pair(log, {"a": args.gain_a, "b": args.gain_b}, {"a": args.code_a, "b": args.code_b})
         return linearity_figures(log, args.levels)
 
     return figures.report(compute)

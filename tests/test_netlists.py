@@ -39,8 +39,7 @@ def test_pair_has_one_string_and_two_of_the_rest():
     assert taps_of(ports) == taps[0] + taps[1]
 
     _, pair = subcircuit(CELLS / "column_pair.spice", "column_pair")
-    assert taps_of(pair["xloga"]) == taps[0] and taps_of(pair["xlogb"]) == taps[1]
-    assert taps_of(pair["xcore"]) == taps[0] + taps[1]
+    assert taps_of(pair["xlogic"]) == taps[0] + taps[1] == taps_of(pair["xcore"])
 
 
 def test_string_taps_in_code_order():

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from eupax import post
@@ -105,3 +107,106 @@ def test_column_trim_missing_line_fails(tmp_path):
     log.write_text("\n".join(line for line in log.read_text().split("\n") if not line.startswith("vsd_shs_7")))
     with pytest.raises(Exception):
         post.column_trim(log)
+
+
+def write_pair_log(path, error_a=0.0, error_b=0.0, gain_b=2, vsd_b=0.087):
+    """A pair whose columns take their light in turn; isig and irst are the two pixels' sum."""
+    # pixel currents (isig, irst) of each column in lines 2 to 6, A
+    pixel_a = {2: (2.3e-6, 2.3e-6), 3: (5.2e-6, 2.3e-6), 4: (7.1e-6, 2.3e-6), 5: (7.1e-6, 2.3e-6), 6: (7.1e-6, 2.3e-6)}
+    pixel_b = {2: (2.8e-6, 2.8e-6), 3: (2.8e-6, 2.8e-6), 4: (2.8e-6, 2.8e-6), 5: (6.3e-6, 2.8e-6), 6: (8.6e-6, 2.8e-6)}
+    text = ["vsd_shs_a_2 = 7.2e-02", f"vsd_shs_b_2 = {vsd_b:e}"]
+    for line in range(2, 7):
+        (sig_a, rst_a), (sig_b, rst_b) = pixel_a[line], pixel_b[line]
+        iout_a = 1e-6 + sig_a - rst_a + (error_a if line == 3 else 0.0)
+        iout_b = 1.5e-6 + gain_b * (sig_b - rst_b) + (error_b if line == 6 else 0.0)
+        text += [f"isig_{line} = {sig_a + sig_b:e}", f"irst_{line} = {rst_a + rst_b:e}",
+                 f"iout_a_{line} = {iout_a:e}", f"iout_b_{line} = {iout_b:e}"]
+    path.write_text("\n".join(text) + "\n")
+
+
+PAIR_GAINS = {"a": 1, "b": 2}
+PAIR_CODES = {"a": 16, "b": 31}
+
+
+def test_pair_known_errors(tmp_path):
+    # column a: 0.096 uA on a 4.8 uA full scale; column b: -0.23 uA on 2 x 5.8 uA
+    log = tmp_path / "run.log"
+    write_pair_log(log, error_a=0.096e-6, error_b=-0.232e-6)
+    found = post.pair(log, PAIR_GAINS, PAIR_CODES)
+    assert found["transfer_error_mid_pct_a"] == pytest.approx(2.0, rel=1e-6)
+    assert found["transfer_error_pct_a"] == pytest.approx(2.0, rel=1e-6)
+    assert found["transfer_error_full_pct_b"] == pytest.approx(-2.0, rel=1e-6)
+    assert found["transfer_error_pct_b"] == pytest.approx(2.0, rel=1e-6)
+    assert found["dark_output_ua_a"] == pytest.approx(1.0, rel=1e-6)
+    assert found["dark_output_ua_b"] == pytest.approx(1.5, rel=1e-6)
+    assert found["vsd_step_error_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_pair_worse_column_either_way(tmp_path):
+    log = tmp_path / "run.log"
+    write_pair_log(log, error_a=0.144e-6, error_b=0.116e-6)
+    assert post.pair(log, PAIR_GAINS, PAIR_CODES)["transfer_error_pct"] == pytest.approx(3.0, rel=1e-6)
+    write_pair_log(log, error_a=0.048e-6, error_b=-0.348e-6)
+    assert post.pair(log, PAIR_GAINS, PAIR_CODES)["transfer_error_pct"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_pair_gain_select_crossed(tmp_path):
+    # column b left at x1: half the output that its k of 2 asks for
+    log = tmp_path / "run.log"
+    write_pair_log(log, gain_b=1)
+    found = post.pair(log, PAIR_GAINS, PAIR_CODES)
+    assert found["transfer_error_full_pct_b"] == pytest.approx(-50.0, rel=1e-6)
+    assert found["transfer_error_pct"] == pytest.approx(50.0, rel=1e-6)
+
+
+def test_pair_taps_crossed(tmp_path):
+    # column b at code 16 and column a at 31: the step between them is reversed
+    log = tmp_path / "run.log"
+    write_pair_log(log, vsd_b=0.057)
+    assert post.pair(log, PAIR_GAINS, PAIR_CODES)["vsd_step_error_mv"] == pytest.approx(-30.0, rel=1e-6)
+
+
+def test_pair_missing_line_fails(tmp_path):
+    log = tmp_path / "run.log"
+    write_pair_log(log)
+    log.write_text("\n".join(line for line in log.read_text().split("\n") if not line.startswith("iout_b_5")))
+    with pytest.raises(Exception):
+        post.pair(log, PAIR_GAINS, PAIR_CODES)
+
+
+def test_pair_garbled_value_fails(tmp_path):
+    log = tmp_path / "run.log"
+    write_pair_log(log)
+    log.write_text(log.read_text().replace("isig_4 = ", "isig_4 = nan"))
+    with pytest.raises(Exception):
+        post.pair(log, PAIR_GAINS, PAIR_CODES)
+
+
+def test_pair_failed_measure_fails(tmp_path):
+    log = tmp_path / "run.log"
+    write_pair_log(log)
+    log.write_text(log.read_text() + "meas tran iout_a_3 avg iout_a from=6.3e-06 to=7.4e-06 failed!\n")
+    assert post.main(["pair", "--gain-b", "2", "--code-b", "31", "--log", str(log)]) == 1
+
+
+def test_pair_main_prints_figures(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    write_pair_log(log, error_a=0.096e-6)
+    assert post.main(["pair", "--gain-b", "2", "--code-b", "31", "--log", str(log)]) == 0
+    assert "transfer_error_pct = 2" in capsys.readouterr().out
+
+
+CASES = Path(__file__).parent / "cases" / "post"
+
+
+def test_pair_from_bench_log():
+    # measure lines of a pair_function run at tt, as ngspice prints them
+    found = post.pair(CASES / "pair_function.log", PAIR_GAINS, PAIR_CODES)
+    assert found["transfer_error_pct_a"] == pytest.approx(0.556191, rel=1e-5)
+    assert found["transfer_error_pct_b"] == pytest.approx(0.196164, rel=1e-5)
+    assert found["transfer_error_pct"] == pytest.approx(0.556191, rel=1e-5)
+
+
+@pytest.mark.parametrize("case", ["pair_function_truncated.log", "pair_function_garbled.log", "absent.log"])
+def test_pair_bad_bench_log_fails(case):
+    assert post.main(["pair", "--gain-b", "2", "--code-b", "31", "--log", str(CASES / case)]) == 1

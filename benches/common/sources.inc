@@ -32,7 +32,8 @@ viadc adc vss 0.9
 * integration, so every corner sees the specified swing: a replica of the photodiode, with 6 fF
 * for Mtr's gate, Mrst's junction and the wire, is swept over the swing in the first 0.25 us, and
 * the charge it takes is integrated in that window only (the diode's leakage at 85 C would
-* otherwise swamp it) and held on an ideal 1 pF.
+* otherwise swamp it) and held on an ideal 1 pF. Its DC path is 1e16 ohm: 1 Tohm let the light
+* fall by 0.0125% a line, which benches comparing lines several lines apart read as an error.
 .subckt bench_light pd level vss
 vsweep sweep vss pwl(0 0.65 50n 0.65 250n 0.15)
 vprobe sweep replica 0
@@ -41,6 +42,6 @@ creplica replica vss 6f
 vwindow window vss pwl(0 0 40n 0 41n 1 280n 1 281n 0)
 bcharge charge vss i = i(vprobe) * v(window)
 ccharge charge vss 1p
-rcharge charge vss 1t
+rcharge charge vss 1e16
 bphoto pd vss i = v(level) * v(charge) * 1p / 120.55u
 .ends bench_light

@@ -17,7 +17,7 @@ so that columns are trimmed to one gain. Every bias conducts only in the 8 us re
                    |    ^                ^ gsel_q             shs shr rd
               sense|    |gate            |
                    v    |            [trim_logic] <-- en, rst_n, gsel, trim[4:0]
-                 [vsd_amp] <-- vref1t <-- [trim_dac] <-- vref1
+                 [vsd_amp] <-- vref1t <-- [trim_taps] <-- [trim_string] <-- vref1
                                               ^ tap_n[31:0]
 ```
 
@@ -27,9 +27,11 @@ so that columns are trimmed to one gain. Every bias conducts only in the 8 us re
 | vsd_amp | cells/vsd_amp.spice | two-stage Miller amplifier (2.2 pF MIM, nulling res_high_po), bias lines sampled at shs and held, 1 uA keep-alive into sense, power-down | 52.8 x 55.0 um, 2903 um2 |
 | mirror | cells/mirror.spice | self-biased cascode nfet mirror, second output gated by gsel through a transmission gate with an lvt pfet half | 72.0 x 11.5 um, 828 um2 |
 | cds_memory | cells/cds_memory.spice | signal (pfet lvt) and output (nfet lvt) memories in two halves each, the second used at x2; cascodes with gates regulated from the storage drains, pedestal in shr and into the output memory alone in shs, the output cascode's drain switched to cds or iout, park clamp | 115.8 x 102.1 um, 11820 um2 |
-| trim_dac | cells/trim_dac.spice | 32-segment res_high_po string centred on vref1, active-low pfet taps | schematic |
+| trim_string | cells/trim_string.spice | 32-segment res_high_po string centred on vref1, with its source and sink, shared by the columns it trims | schematic |
+| trim_taps | cells/trim_taps.spice | a column's 32 active-low pfet taps onto its vref1t (cells/trim_dac.spice joins one set to a string) | schematic |
 | trim_logic | rtl/trim_logic.sv | trim and gsel registered on en's rising edge, reset to code 16 and x1 | sky130hd cells by the stock OpenROAD flow (`flow/`), 867 um2 of cells |
 | column | cells/column.spice | the blocks wired with estimated loads on the undrawn wiring between them; the logic runs in d_cosim | not drawn |
+| column pair | cells/column_pair.spice | two columns, each with its own logic, code, gsel and taps, on one string | not drawn |
 | model | model/column.sv | real-number model of the column for Icarus Verilog, coefficients fitted to block runs at each corner | |
 
 ## Layout
@@ -51,7 +53,7 @@ the blocks stacked as drawn.
 | pixel: Mtr alone, INL at Vsd 72 mV | at most 2% FS | 0.95 | 0.912 | 1.13 |
 | mirror: x1 and x2 ratio error | at most 1% | 0.203 | 0.156 | 0.248 |
 | vsd_amp: loop phase margin, amplifier alone | at least 55 deg | 87.6 | 93.0 | 76.9 |
-| cds_memory: CDS transfer error, memory alone | at most 1% FS | 0.189 | 0.338 | 0.241 |
+| cds_memory: CDS transfer error, memory alone | at most 1% FS | 0.199 | 0.220 | 0.314 |
 
 ## Results
 

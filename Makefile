@@ -9,7 +9,7 @@ BENCHES := pixel amp_op loop settle startup cds_memory trim_dac column_trim gain
 CROSSINGS := ss_cold_rclow,ff_hot_lowv,fs_hot_lowv,ss_hot_lowv,sf_cold,fs_cold,ff_hot_rchigh
 CROSSING_BENCHES := pixel pixel_op amp_op loop settle startup cds_memory trim_dac pair_string lag noise linearity
 
-.PHONY: all deps rtl logic layout tables column flow model-records test pytest signoff crossings mim-plates pixel-regular plots clean $(BENCHES)
+.PHONY: all deps rtl logic layout tables column flow model-records test pytest signoff crossings mim-plates trim-pair pixel-regular plots clean $(BENCHES)
 
 all: rtl
 
@@ -76,7 +76,18 @@ signoff: rtl layout
 	  fi; \
 	done; \
 	$(PYTHON) -m eupax.trim_spread build/signoff/eupax/spec/trim --samples 20 || status=1; \
+	$(PYTHON) -m eupax.pair_spread build/signoff/eupax/spec/trim_pair --samples 10 --corners tt || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# PAIR TRIM
+# Both columns of 10 fixed-seed mismatch pairs trimmed at the three corners, and doc/trim_pair.rst
+# written from the run with any failed sample. Either step failing fails the target.
+trim-pair: deps rtl layout
+	@mkdir -p build/trim_pair; status=0; \
+	$(SIGNOFF) sim $(CONFIG) trim_pair --corner tt,ss_cold,ff_hot --samples 10 --out build/trim_pair/run || status=1; \
+	$(PYTHON) -m eupax.pair_spread build/trim_pair/run/spec/trim_pair --samples 10 --corners tt ss_cold ff_hot \
+	  --note doc/trim_pair.rst --commit $$(git describe --always --dirty) || status=1; \
+	exit $$status
 
 # RECORDS ON THE MODEL
 # The model bench at the three corners, the DC coefficients of 30 fixed-seed mismatch samples at

@@ -76,40 +76,40 @@ xstring vdd vss en ib_dac vref1
 + s25 s26 s27 s28 s29 s30 s31 trim_string
 
 * estimated wire loads of the string's taps
-* Each tap line runs from the string across both columns' tap switches, about 40 um of metal 2
-* at 0.1 fF/um.
-cw_top top vss 4f
-cw_s1 s1 vss 4f
-cw_s2 s2 vss 4f
-cw_s3 s3 vss 4f
-cw_s4 s4 vss 4f
-cw_s5 s5 vss 4f
-cw_s6 s6 vss 4f
-cw_s7 s7 vss 4f
-cw_s8 s8 vss 4f
-cw_s9 s9 vss 4f
-cw_s10 s10 vss 4f
-cw_s11 s11 vss 4f
-cw_s12 s12 vss 4f
-cw_s13 s13 vss 4f
-cw_s14 s14 vss 4f
-cw_s15 s15 vss 4f
-cw_vref1 vref1 vss 4f
-cw_s17 s17 vss 4f
-cw_s18 s18 vss 4f
-cw_s19 s19 vss 4f
-cw_s20 s20 vss 4f
-cw_s21 s21 vss 4f
-cw_s22 s22 vss 4f
-cw_s23 s23 vss 4f
-cw_s24 s24 vss 4f
-cw_s25 s25 vss 4f
-cw_s26 s26 vss 4f
-cw_s27 s27 vss 4f
-cw_s28 s28 vss 4f
-cw_s29 s29 vss 4f
-cw_s30 s30 vss 4f
-cw_s31 s31 vss 4f
+* Each tap line runs from the string across both columns' tap switches, a column's width of
+* 116 um or more of metal 2 at 0.1 fF/um.
+cw_top top vss 12f
+cw_s1 s1 vss 12f
+cw_s2 s2 vss 12f
+cw_s3 s3 vss 12f
+cw_s4 s4 vss 12f
+cw_s5 s5 vss 12f
+cw_s6 s6 vss 12f
+cw_s7 s7 vss 12f
+cw_s8 s8 vss 12f
+cw_s9 s9 vss 12f
+cw_s10 s10 vss 12f
+cw_s11 s11 vss 12f
+cw_s12 s12 vss 12f
+cw_s13 s13 vss 12f
+cw_s14 s14 vss 12f
+cw_s15 s15 vss 12f
+cw_vref1 vref1 vss 12f
+cw_s17 s17 vss 12f
+cw_s18 s18 vss 12f
+cw_s19 s19 vss 12f
+cw_s20 s20 vss 12f
+cw_s21 s21 vss 12f
+cw_s22 s22 vss 12f
+cw_s23 s23 vss 12f
+cw_s24 s24 vss 12f
+cw_s25 s25 vss 12f
+cw_s26 s26 vss 12f
+cw_s27 s27 vss 12f
+cw_s28 s28 vss 12f
+cw_s29 s29 vss 12f
+cw_s30 s30 vss 12f
+cw_s31 s31 vss 12f
 
 .ends column_pair_analog
 

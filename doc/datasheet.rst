@@ -614,6 +614,29 @@ The current in the 8 us window is 37.9 uA, against 32.1 uA in the CI run of 03ea
 replica of the signal storage device, their references, and the pedestal's flow into the output
 memory in shs. They were not broken down part by part. The power row is met with 1.1% to spare.
 
+Column pair
+-----------
+
+Two columns share one trim string: the string with its source and sink is drawn once
+(``trim_string``), and each column has its own taps (``trim_taps``), code, gsel and logic.
+``cells/column_pair.spice`` wires the pair. Both columns' trim_logic run in one co-simulation
+(``rtl/trim_logic_pair.sv``). The locked rows are judged on the single column, and the pair has
+rows of its own (figures at tt, ss_cold and ff_hot, schematic DAC and extracted core, CI run of
+PAIRRUN):
+
+PAIRTABLE
+
+Crosstalk reaches the other column through vref2. Both pixels draw their current from vref2 through
+its one 10 ohm source, so a glint line in one column lowers vref2 by about 27 uV in shs only, and
+the other column's Vsd falls with it in its signal sample but not in its reset sample. With the
+source at 1 mohm the crosstalk reads 0.0033% at tt. The row is missed and stands in
+``signoff/pending``: a column pair needs a vref2 source with at most about 7 ohm common to the
+columns, or a vref1 that follows the local vref2. The code steps and the gsel change of the other
+column move the victim by at most 0.01% of full scale.
+
+Sharing the string halves its 0.169 uW and its ib_dac pin's 0.115 uW for each column, so a column
+of the pair draws 4.80 uW at tt against 4.94 uW alone.
+
 Logic
 -----
 

@@ -5,6 +5,10 @@
 .include common/supplies.inc
 .include common/sources.inc
 
+* reltol 1e-3 moved the gain-ratio error by 0.002% and no Vsd step against 1e-4 at tt, against
+* limits of 5% and 5 mV, and takes a quarter less time
+.option reltol=1e-3
+
 * LINES
 * Mid gain reference (vref1 1.478 V), mid-scale light from line 2 on. An unmeasured dark line at
 * code 16, x1 comes first.

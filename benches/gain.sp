@@ -4,6 +4,9 @@
 .include common/line.inc
 .include common/sources.inc
 
+* reltol 1e-3 left the gain ratio at 9.4879 against 9.4878 at 1e-4 (tt), against a limit of 8
+.option reltol=1e-3
+
 * SETTINGS AND LIGHT
 * Lines 1 to 3: lowest gain (Vsd 25 mV, x1), unmeasured dark, dark, full scale. Lines 4 to 6:
 * highest gain (Vsd 120 mV, x2), unmeasured dark, dark, full scale. vref1 and gsel change in the

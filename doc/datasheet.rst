@@ -622,17 +622,69 @@ Two columns share one trim string: the string with its source and sink is drawn 
 ``cells/column_pair.spice`` wires the pair. Both columns' trim_logic run in one co-simulation
 (``rtl/trim_logic_pair.sv``). The locked rows are judged on the single column, and the pair has
 rows of its own (figures at tt, ss_cold and ff_hot, schematic DAC and extracted core, CI run of
-PAIRRUN):
+a0ce97b):
 
-PAIRTABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``pair_function``: each column's worst line's transfer error, the worse column (a at code 16
+       and x1, b at code 31 and x2)
+     - at most 5%
+     - 0.561
+     - 0.624
+     - 0.598
+   * - ``pair_taps``: Vsd of b less a's, both dark, against 15 mV
+     - -3 to 3 mV
+     - 0.005
+     - 1.59
+     - -1.67
+   * - ``pair_crosstalk``: largest change of one column's output while the other steps its code,
+       switches gsel and takes ten times full-scale light, % FS
+     - at most 0.05
+     - 0.0473
+     - 0.0364
+     - **0.0582**
+   * - ``pair_string_settle``: vref1t of both columns within 50 uV after en rises, highest gain,
+       codes 0 and 31 and then 16, us
+     - at most 1.0
+     - 0.707
+     - 0.993
+     - 0.536
+   * - ``pair_string_step``: vref1t - vref1 against (16 - code) mV, worst of both, mV
+     - at most 3.2
+     - 0.025
+     - 1.71
+     - 1.84
+   * - ``pair_power``: half the pair's average power, highest gain, full scale, uW
+     - at most 5
+     - 4.80
+     -
+     -
+   * - ``trimmed_gain_pair``: 10 pairs trimmed, the worse column against the mismatch-free column
+     - at most 2%
+     - 0.680
+     -
+     -
+
+The pair's mismatch run is judged at tt in CI. ``make trim-pair`` runs the same 10 pairs at the
+three corners, and its Trim of column pairs note (from commit 9bf5b6b) gives every column within
+0.69, 0.85 and 0.74% of its corner's mean and 0.68, 0.86 and 0.66% of the mismatch-free column at
+tt, ss_cold and ff_hot. ``make crossings`` (commit 09f6fd2) runs the pair's string bench at the
+seven crossings, where it settles within 0.71 us and every case is met.
 
 Crosstalk reaches the other column through vref2. Both pixels draw their current from vref2 through
 its one 10 ohm source, so a glint line in one column lowers vref2 by about 27 uV in shs only, and
 the other column's Vsd falls with it in its signal sample but not in its reset sample. With the
-source at 1 mohm the crosstalk reads 0.0033% at tt. The row is missed and stands in
+source at 1 mohm the crosstalk reads 0.0033% at tt. The row is missed at ff_hot and stands in
 ``signoff/pending``: a column pair needs a vref2 source with at most about 7 ohm common to the
 columns, or a vref1 that follows the local vref2. The code steps and the gsel change of the other
-column move the victim by at most 0.01% of full scale.
+column move the victim by at most 0.01% of full scale. The tt figure moves by about 0.004% with the
+simulator's tolerance (0.0516% in a run of 09f6fd2), so it is not a margin.
 
 Sharing the string halves its 0.169 uW and its ib_dac pin's 0.115 uW for each column, so a column
 of the pair draws 4.80 uW at tt against 4.94 uW alone.

@@ -338,8 +338,9 @@ Column pair
   because an Icarus library holds one simulation a process. Fix: rtl/trim_logic_pair.sv holds one
   trim_logic for each column, and the pair runs it in one d_cosim instance.
 - Crosstalk through vref2 (bench ``pair_crosstalk``, first recorded attempt, schematic DAC and
-  extracted core): 0.0513, 0.0362 and 0.0581% of full scale at tt, ss_cold and ff_hot against
-  0.05%, always on the line where the other column takes ten times full-scale light. Both pixels
+  extracted core, CI run of a0ce97b): 0.0473, 0.0364 and 0.0582% of full scale at tt, ss_cold and
+  ff_hot against 0.05%, always on the line where the other column takes ten times full-scale
+  light. tt read 0.0513 and 0.0516% in earlier runs of the bench. Both pixels
   draw their current from vref2 through its 10 ohm source. In the glint line the other pixel
   carries about 2.7 uA more at shs than at shr, so vref2 sits 27 uV lower in shs only, and the
   victim's Vsd, and so its signal sample, falls by 0.037% while its reset sample does not. A copy

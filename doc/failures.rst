@@ -338,9 +338,9 @@ Column pair
   because an Icarus library holds one simulation a process. Fix: rtl/trim_logic_pair.sv holds one
   trim_logic for each column, and the pair runs it in one d_cosim instance.
 - Crosstalk through vref2 (bench ``pair_crosstalk``, first recorded attempt, schematic DAC and
-  extracted core, CI run of a0ce97b): 0.0473, 0.0364 and 0.0582% of full scale at tt, ss_cold and
-  ff_hot against 0.05%, always on the line where the other column takes ten times full-scale
-  light. tt read 0.0513 and 0.0516% in earlier runs of the bench. Both pixels
+  extracted core, CI runs of a0ce97b and f0d64e8): 0.0473, 0.0364 and 0.0582% of full scale at
+  tt, ss_cold and ff_hot against 0.05%, always on the line where the other column takes ten times
+  full-scale light. tt read 0.0513 and 0.0516% in earlier runs of the bench. Both pixels
   draw their current from vref2 through its 10 ohm source. In the glint line the other pixel
   carries about 2.7 uA more at shs than at shr, so vref2 sits 27 uV lower in shs only, and the
   victim's Vsd, and so its signal sample, falls by 0.037% while its reset sample does not. A copy
@@ -354,3 +354,10 @@ Column pair
 - The light source of the benches held its charge through 1 Tohm, so the light fell by 0.0125% a
   line. Benches that compare lines several lines apart read that as an error (0.0125% of full
   scale between the second and fourth lines of ``first_line``). Fix: 1e16 ohm.
+- The first CI run with the pair (a0ce97b) took 1878 s against the 30 minutes that CI must keep:
+  the pair's benches added about a third to the column's rows, although the trim's gain runs had
+  been halved by reltol 1e-3. The gain's ten mismatch samples, whose row stood late in the file,
+  started last and kept the cores busy to the end, and the planted faults' runs of the
+  trim-through-logic bench came after the rows. Fix: the gain and trim-through-logic benches run
+  at reltol 1e-3, which moved the gain ratio by 0.0001 and the gain-ratio error through the logic
+  by 0.002% at tt, and the gain's mismatch row comes first.

@@ -59,7 +59,7 @@ the blocks stacked as drawn.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the design, its ports and timing, every
 row at every corner, the crossings, power, area, trim, noise and the model's records. The figures
-below are from the CI run of 06d2035 on a clean clone (`.ci/run`, 1653 s of wall time on 8 free
+below are from the CI run of f0d64e8 on a clean clone (`.ci/run`, 1494 s of wall time on 8 free
 cores), at the three corners of the specification (tt 1.8 V 27 C;
 ss 1.71 V -20 C, res and cap high; ff 1.89 V 85 C, res and cap low). In `signoff/eupax.toml` the pixel, amplifier, mirror and
 memory are simulated as extracted from their layout and the DAC as schematic (signoff labels such
@@ -68,10 +68,10 @@ a mixed run "schematic").
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Function, worst line's transfer error | at most 5% | 0.563% | 0.641% | 0.619% | column |
-| Gain ratio, highest to lowest | at least 8 | 9.49 | 9.48 | 9.45 | gain |
+| Gain ratio, highest to lowest | at least 8 | 9.49 | 9.47 | 9.45 | gain |
 | Nonlinearity at mid gain | at most 2.5% FS | 0.733% | 0.624% | 0.433% | linearity |
 | Gain after trim, worst of 20 samples | at most 2% | 0.649% | 0.618% | 0.767% | trim |
-| Same, worst sample from its corner's mean | at most 2% | 0.666% | 0.652% | 0.789% | trim (spread) |
+| Same, worst sample from its corner's mean | at most 2% | 0.667% | 0.652% | 0.788% | trim (spread) |
 | Read noise at pd, highest gain (.noise estimate) | at most 800 uV rms | 604 | 542 | 727 | noise |
 | Vsd loop phase margin | at least 55 deg | 87.6 | 92.5 | 76.2 | loop |
 | Vsd within 1% after enable | at most 1.5 us | 0.742 | 1.05 | 0.746 | settle |
@@ -85,19 +85,40 @@ a mixed run "schematic").
 | Setup and hold slack, worst of slow and fast, 5% derate | at least 0 ns | 96.9, 0.497 | | | flow |
 | Route violations | 0 | 0 | | | flow |
 
-Every configuration in `signoff/` ended SIGNOFF PASS in that run. The stretch goal of 400 uV rms
-read noise at tt is missed (604 uV) and is printed; the second column that shares the DAC string is
-not built. Both stand in `signoff/pending`. Average power is within 1.1% of its limit.
+The column pair (two columns on one DAC string, `cells/column_pair.spice`) has rows of its own;
+the locked rows stay on the single column:
 
-The early-read row, once the bench scaled each setting by its own full scale, was missed at the
-lowest gain (0.100 to 0.129%). The cause was the memory's wiring: cds and the park node, which
-drift in rd, ran beside outcd and iout. With the layout's analog tracks reordered it is met at
-every setting (0.027 to 0.030%), and the pending list no longer holds it.
+| Pair row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Each column's transfer error, the worse | at most 5% | 0.561% | 0.624% | 0.598% | pair_function |
+| Crosstalk from the other column's code, gsel and glint (missed) | at most 0.05% FS | 0.0473 | 0.0364 | **0.0582** | pair_crosstalk |
+| Shared string settling, both amplifiers on it, highest gain | at most 1 us | 0.707 | 0.993 | 0.536 | pair_string |
+| Power per column | at most 5 uW | 4.80 | | | pair_power |
+| 10 trimmed pairs, worse column against the mismatch-free one | at most 2% | 0.680% | | | trim_pair |
+| Same, every column from the run's mean | at most 2% | 0.690% | | | trim_pair (spread) |
 
-`signoff run signoff/eupax.toml --release` was last run on the clone of 77c288a, after its CI, and
-ended `SIGNOFF PASS eupax` (1003 s, release bars on, nothing of signoff's open); it has not been
-rerun since. No release is cut even so, because the project's own pending list still holds a part
-of the specification, the second column.
+`make trim-pair` runs the pairs' trim at all three corners (0.85% worst, the Trim of column pairs
+note), and `make crossings` runs the pair's string bench at the seven crossings, every case met.
+
+Every configuration in `signoff/` but the column's ended SIGNOFF PASS in that run; the column's
+ended SIGNOFF OPEN on its one pending row, the pair's crosstalk. It is missed at ff_hot and has no
+margin at tt: both pixels draw from vref2 through its one 10 ohm source, so a glint line in one
+column moves the other column's Vsd in shs only. Its fix is a choice of the system's references
+(a vref2 impedance common to the columns under about 7 ohm, or a vref1 that follows the local
+vref2), and is not built; this is its first recorded attempt. The stretch goal of 400 uV rms read
+noise at tt is missed (604 uV) and is printed. Average power is within 1.1% of its limit.
+
+## Release
+
+No release is cut. v1.0.0 needs `signoff run signoff/eupax.toml --release` to end SIGNOFF PASS
+on a clean clone, and `signoff/pending` to hold nothing but the stretch row and rows whose reason
+starts with 'tool:'. It still holds the pair's crosstalk row, missed, and four faults of the design
+review that the redraw on one column frame takes up (37, 38, 40 and 41). The three 'tool:' rows
+(the trimmed spreads of the single column and of the pairs, and the doubled MIM plates) stand at a
+release with their own checks, which CI runs and prints; signoff's release bars cannot judge them.
+`signoff run signoff/eupax.toml --release` was last run on the clone of 77c288a and ended
+`SIGNOFF PASS eupax` (1003 s); it has not been rerun since, and with the crosstalk row open it
+would not pass now.
 
 Five planted faults are caught in CI, each a patch in `tests/cases/faults/` that signoff applies
 to a copy:
@@ -112,18 +133,21 @@ to a copy:
 
 ## Run time
 
-The CI run of 06d2035 on a clean clone took 1653 s of wall time on 8 cores with nothing else
-running, within the 30 minutes that CI must keep: 1408 s for the rows of the column's
-configuration and 235 s for its planted faults, while the block configurations and the crossings
-ran beside the column's. The CI run of cc978db, the last landing, took 2261 s. Sharing the trim's mismatch-free
-reference runs among the samples of a corner and running the configurations side by side in
-`make signoff` gave 1955 s (CI run of 1c103b5, which also carried the regulated memory); running
-the model's seven memory transients side by side gave 1865 s (CI run of 83914eb); and stepping the
-memory block bench, the model's memory runs and the DAC bench at most 100 ns, 100 ns and 20 ns,
-which left their figures within 0.002% of full scale, five digits and 1 nV of the finer steps, and
-letting a trim sample run its own first transient while another makes the shared one, gave 1648 s.
-The trim row is still the largest part: its 60 samples took 137 gain transients on the extracted
-column, about 41 s each.
+The CI run of f0d64e8 on a clean clone took 1494 s of wall time on 8 cores with nothing else
+running, within the 30 minutes that CI must keep: 1333 s for the rows of the column's
+configuration, the pair's among them, and 148 s for its planted faults, while the block
+configurations and the crossings ran beside the column's. The first run with the pair (a0ce97b)
+took 1878 s. Running the trim's, the gain's and the trim-through-logic bench's transients at
+reltol 1e-3 (their figures moved by at most 0.002%) and starting the gain's ten mismatch samples
+first gave 1494 s. Before the pair, the CI run of 06d2035 took 1653 s.
+
+Earlier steps: the CI run of cc978db took 2261 s. Sharing the trim's mismatch-free reference runs
+among the samples of a corner and running the configurations side by side in `make signoff` gave
+1955 s (1c103b5); running the model's seven memory transients side by side gave 1865 s (83914eb);
+stepping the memory block bench, the model's memory runs and the DAC bench at most 100 ns, 100 ns
+and 20 ns, which left their figures within 0.002% of full scale, five digits and 1 nV of the finer
+steps, and letting a trim sample run its own first transient while another makes the shared one,
+gave 1648 s (913aaa6).
 
 ## Using it
 

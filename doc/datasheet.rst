@@ -8,9 +8,10 @@ A two-stage Miller amplifier holds Mtr's source-drain voltage Vsd, so the pixel'
 and with it the column gain, is proportional to Vsd (25 to 120 mV). A self-biased cascoded mirror
 with a x1/x2 switch copies the pixel current into a switched-current CDS, which subtracts the reset
 current from the signal current and holds the difference in a current memory that the ADC reads.
-A 5-bit resistor-string DAC moves Vsd by 1 mV a code, so that columns can be trimmed to one gain in
-production. Every bias and the DAC string conduct only in the 8 us readout window of each 125 us
-line.
+A 5-bit resistor-string DAC moves Vsd by about 1 mV a code at tt, following the res_high_po corner
+(1.11 mV at ss_cold and 0.89 mV at ff_hot, from the Model table below), so that columns can be
+trimmed to one gain in production. Every bias and the DAC string conduct only in the 8 us readout
+window of each 125 us line.
 
 Figures below come from named runs. "Extracted core" means the pixel, amplifier, mirror and memory
 simulated from their extracted layout (capacitance only) with the DAC as schematic and the wiring
@@ -108,7 +109,8 @@ Ports
    * - en
      - digital
      - high 8 us a line
-     - nothing conducts while it is low; also the trim register's clock
+     - no bias or string current flows while it is low; device leakage remains, largest at ff and
+       85 C; also the trim register's clock
    * - rst_n
      - digital
      - active low
@@ -120,7 +122,8 @@ Ports
    * - trim[4:0]
      - digital
      - 0 to 31, 16 at reset
-     - taken at en's rising edge, Vsd rises 1 mV a code
+     - taken at en's rising edge, Vsd rises about 1 mV a code at tt, following the res_high_po
+       corner (1.11 mV at ss_cold, 0.89 mV at ff_hot)
    * - rst
      - clock
      - vdd high, the anti-blooming level low
@@ -179,7 +182,10 @@ at the lowest gain, extracted core, CI run of f0d64e8). The benches average iout
 Gain settings and trim
 ----------------------
 
-The column gain is G = k beta Vsd, with k = 1 or 2, and Vsd = vref2 - vref1 + (code - 16) mV.
+The column gain is G = k beta Vsd, with k = 1 or 2, and Vsd = vref2 - vref1 + (code - 16) step.
+The DAC step is ib_dac's current times one res_high_po segment, so it follows the resistor corner.
+vref1t falls by 0.999, 1.106 and 0.887 mV a code at tt, ss_cold and ff_hot in the Model table
+below.
 
 .. list-table::
    :header-rows: 1
@@ -224,6 +230,9 @@ core" (see above), "extracted" for a block bench on its extracted block alone, "
 model against the extracted core, "RTL" for the logic in Icarus and "flow" for the routed logic.
 
 .. include:: results.rst
+
+At 85 C the photodiode's dark current adds to the benches' light, so pd falls below 0.15 V in a
+full-scale line at ff_hot, and the ff_hot figures are taken over that wider swing.
 
 Each drawn block also has a configuration of its own, which runs DRC (KLayout and Magic), LVS
 (Magic and netgen) and one row on the extracted block alone. All four ended SIGNOFF PASS in the

@@ -29,8 +29,9 @@ viadc adc vss 0.9
 * light
 * Photocurrent into pd of level (a node in V, 1 V for full scale) times full-scale light. Full
 * scale is the light that discharges this corner's photodiode by 0.5 V over the 120.55 us of
-* integration, so every corner sees the specified swing: a replica of the photodiode, with 6 fF
-* for Mtr's gate, Mrst's junction and the wire, is swept over the swing in the first 0.25 us, and
+* integration. At 85 C the photodiode's dark current adds to this light, so pd falls below 0.15 V
+* in a full-scale line at ff_hot. A replica of the photodiode, with 6 fF for Mtr's gate, Mrst's
+* junction and the wire, is swept over the swing in the first 0.25 us, and
 * the charge it takes is integrated in that window only (the diode's leakage at 85 C would
 * otherwise swamp it) and held on an ideal 1 pF. Its DC path is 1e16 ohm: 1 Tohm let the light
 * fall by 0.0125% a line, which benches comparing lines several lines apart read as an error.

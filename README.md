@@ -6,9 +6,10 @@ pixel whose low-Vt pfet transconductor (Mtr) works in triode. A two-stage Miller
 its source-drain voltage Vsd, so the pixel's transconductance, and with it the column gain, is
 proportional to Vsd (25 to 120 mV). A cascoded x1/x2 mirror copies the pixel current into a
 switched-current CDS, which subtracts the reset current from the signal current and holds the
-difference in a current memory for the ADC. A 5-bit resistor-string DAC moves Vsd by 1 mV a code,
-so that columns are trimmed to one gain. Every bias conducts only in the 8 us readout window of each
-125 us line.
+difference in a current memory for the ADC. A 5-bit resistor-string DAC moves Vsd by about 1 mV a
+code at tt, following the res_high_po corner (1.11 mV at ss_cold and 0.89 mV at ff_hot, the DAC step
+fitted by bench model in the CI run of f0d64e8), so that columns are trimmed to one gain. Every bias
+conducts only in the 8 us readout window of each 125 us line.
 
 ```
                   vref2 1.55 V
@@ -84,6 +85,9 @@ a mixed run "schematic").
 | Logic bench failures, reset test unknown outputs (Icarus) | 0 | 0, 0 | | | logic |
 | Setup and hold slack, worst of slow and fast, 5% derate | at least 0 ns | 96.9, 0.497 | | | flow |
 | Route violations | 0 | 0 | | | flow |
+
+At 85 C the photodiode's dark current adds to the benches' light, so pd falls below 0.15 V in a
+full-scale line at ff_hot, and the ff_hot figures are taken over that wider swing.
 
 The column pair (two columns on one DAC string, `cells/column_pair.spice`) has rows of its own;
 the locked rows stay on the single column:

@@ -182,10 +182,9 @@ at the lowest gain, extracted core, CI run of f0d64e8). The benches average iout
 Gain settings and trim
 ----------------------
 
-The column gain is G = k beta Vsd, with k = 1 or 2, and Vsd = vref2 - vref1 + (code - 16) step.
-The DAC step is ib_dac's current times one res_high_po segment, so it follows the resistor corner.
-vref1t falls by 0.999, 1.106 and 0.887 mV a code at tt, ss_cold and ff_hot in the Model table
-below.
+The column gain is G = k beta Vsd, with k = 1 or 2, and Vsd = vref2 - vref1 + (code - 16) times
+the DAC step. The step is ib_dac's current times one res_high_po segment, so it follows the
+resistor corner. The Model table below gives it at each corner, as the fall of vref1t a code.
 
 .. list-table::
    :header-rows: 1

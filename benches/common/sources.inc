@@ -31,10 +31,10 @@ viadc adc vss 0.9
 * scale is the light that discharges this corner's photodiode by 0.5 V over the 120.55 us of
 * integration. At 85 C the photodiode's dark current adds to this light, so pd falls below 0.15 V
 * in a full-scale line at ff_hot. A replica of the photodiode, with 6 fF for Mtr's gate, Mrst's
-* junction and the wire, is swept over the swing in the first 0.25 us, and
-* the charge it takes is integrated in that window only (the diode's leakage at 85 C would
-* otherwise swamp it) and held on an ideal 1 pF. Its DC path is 1e16 ohm: 1 Tohm let the light
-* fall by 0.0125% a line, which benches comparing lines several lines apart read as an error.
+* junction and the wire, is swept from 0.65 to 0.15 V in the first 0.25 us, and the charge it
+* takes is integrated in that window only (the diode's leakage at 85 C would otherwise swamp it)
+* and held on an ideal 1 pF. Its DC path is 1e16 ohm: 1 Tohm let the light fall by 0.0125% a
+* line, which benches comparing lines several lines apart read as an error.
 .subckt bench_light pd level vss
 vsweep sweep vss pwl(0 0.65 50n 0.65 250n 0.15)
 vprobe sweep replica 0

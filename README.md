@@ -7,9 +7,9 @@ its source-drain voltage Vsd, so the pixel's transconductance, and with it the c
 proportional to Vsd (25 to 120 mV). A cascoded x1/x2 mirror copies the pixel current into a
 switched-current CDS, which subtracts the reset current from the signal current and holds the
 difference in a current memory for the ADC. A 5-bit resistor-string DAC moves Vsd by about 1 mV a
-code at tt, following the res_high_po corner (1.11 mV at ss_cold and 0.89 mV at ff_hot, the DAC step
-fitted by bench model in the CI run of f0d64e8), so that columns are trimmed to one gain. Every bias
-conducts only in the 8 us readout window of each 125 us line.
+code at tt, following the res_high_po corner (1.11 mV at ss_cold and 0.89 mV at ff_hot, the step
+that bench model fits to the DAC's schematic in the CI run of f0d64e8), so that columns are trimmed
+to one gain. Every bias conducts only in the 8 us readout window of each 125 us line.
 
 ```
                   vref2 1.55 V
